@@ -1,0 +1,143 @@
+noise from the photodiode to vdiff at 200 pA
+.include benches/periphery.spice
+.include benches/photodiode.spice
+.include benches/bias_frontend.spice
+.include benches/bias_backend.spice
+.include benches/thresholds.spice
+
+* The anchor gives the floating node about 1e-14 S, far below the default gmin of 1e-12 S, and with
+* that gmin .op fell back to a transient op that left vdiff at a rail. A lower gmin and more Newton
+* steps let .op converge.
+.options itl1=500 gmin=1e-15
+
+.param iph=200p
+.csparam supply={vdd}
+
+vsupply vdd 0 {vdd}
+vref vref 0 {vrefdc}
+von von 0 {vrefdc - vthr}
+voff voff 0 {vrefdc + vthr}
+
+* BIAS
+xbias_frontend vg_pr vb_pr vb_sf vref1 vref2 vdd 0 bias_frontend
+xbias_backend vb_diff vb_cmp vb_refr vdd 0 bias_backend
+
+* VADC LINES
+* Held by sources at the values that the search below finds at this corner, in place of the adaptation
+* cell, whose .op does not converge yet.
+vadc1 vadc1 0 2.0
+vadc2 vadc2 0 0.9
+
+* CHAIN
+* The reset switch is released but anchored, so .op finds the floating node near vref.
+vlogi logi 0 dc 0 ac 1
+xphotodiode pd logi 0 photodiode iph={iph}
+xphoto pd vph vg_pr vb_pr vdd 0 photoreceptor
+xpreamp vph vo1 vo vadc1 vadc2 vb_sf vdd 0 preamp
+xdiff vo vdiff vref rst vb_diff vdd 0 differencing
+xanchor rst vdd 0 rst_anchor vs={vrefdc}
+xcmp_on von vdiff on vb_cmp vdd 0 comparator
+xcmp_off vdiff voff off vb_cmp vdd 0 comparator
+
+* WIRE LOADS
+cw_pd pd 0 0.5f
+cw_vph vph 0 1f
+cw_vo1 vo1 0 1f
+cw_vo vo 0 3f
+cw_vdiff vdiff 0 2f
+
+.control
+* VADC SEARCH
+* vadc1 brings vo1 to vref1, then vadc2 brings vo to vref2, as the adaptation loops would. A coarse
+* sweep near the expected level, then a fine one around its crossing. Points far from the operating
+* point end in slow transient ops, so the ranges stay narrow.
+let low1 = supply - 1.8
+let high1 = supply - 0.8
+dc vadc1 $&low1 $&high1 0.01
+let error1 = v(vo1) - v(vref1)
+meas dc coarse1 when error1=0 cross=1
+let low1 = coarse1 - 0.01
+let high1 = coarse1 + 0.01
+dc vadc1 $&low1 $&high1 0.001
+let error1 = v(vo1) - v(vref1)
+meas dc vadc1_v when error1=0 cross=1
+alter vadc1 dc = $&vadc1_v
+
+dc vadc2 0.5 1.4 0.01
+let error2 = v(vo) - v(vref2)
+meas dc coarse2 when error2=0 cross=1
+let low2 = coarse2 - 0.01
+let high2 = coarse2 + 0.01
+dc vadc2 $&low2 $&high2 0.001
+let error2 = v(vo) - v(vref2)
+meas dc vadc2_v when error2=0 cross=1
+alter vadc2 dc = $&vadc2_v
+
+* OPERATING POINT
+op
+let offset = 1000 * (v(vdiff) - v(vref))
+echo "vdiff_offset_mv = $&offset"
+set offset_mv = "$&offset"
+let vo1_error = 1000 * (v(vo1) - v(vref1))
+let vo_error = 1000 * (v(vo) - v(vref2))
+echo "vo1_error_mv = $&vo1_error"
+echo "vo_error_mv = $&vo_error"
+
+* GAIN AND HIGH-PASS CORNER
+ac dec 20 1m 10meg
+let gain = mag(v(vdiff))
+meas ac midband_gain find gain at=100
+let edge = midband_gain / sqrt(2)
+meas ac hp_corner_hz when gain=edge rise=1
+set midband = "$&midband_gain"
+
+* NOISE
+* The summary interval of 1000 points keeps the per-device totals without printing every point.
+noise v(vdiff) vlogi dec 20 1 1meg 1000
+let noise_rms = onoise_total / $midband
+if abs($offset_mv) > 50
+  echo "vdiff is more than 50 mV from vref, so the noise figure is void"
+  let noise_rms = 1
+end
+echo "noise_rms = $&noise_rms"
+
+* CONTRIBUTIONS
+* Each device's channel, induced-gate and flicker parts, in log-intensity units. PSP lists two
+* flicker vectors per device, and the name picks the one that carries the value.
+let noise_photodiode = onoise_total_r.xphotodiode.rshot_thermal / $midband
+echo "noise_photodiode = $&noise_photodiode"
+set generator = "n.xphoto.xfb.nsg13_hv_pmos"
+let noise_feedback = sqrt(onoise_total_{$generator}_idid^2 + onoise_total_{$generator}_igig^2 + onoise_total_{$generator}_flicker^2) / $midband
+echo "noise_feedback = $&noise_feedback"
+set generator = "n.xphoto.xclamp.nsg13_hv_nmos"
+let noise_clamp = sqrt(onoise_total_{$generator}_idid^2 + onoise_total_{$generator}_igig^2 + onoise_total_{$generator}_flicker^2) / $midband
+echo "noise_clamp = $&noise_clamp"
+set generator = "n.xphoto.xload.nsg13_hv_pmos"
+let noise_photoreceptor_load = sqrt(onoise_total_{$generator}_idid^2 + onoise_total_{$generator}_igig^2 + onoise_total_{$generator}_flicker^2) / $midband
+echo "noise_photoreceptor_load = $&noise_photoreceptor_load"
+set generator = "n.xpreamp.xfollower1.nsg13_hv_nmos"
+let noise_follower1 = sqrt(onoise_total_{$generator}_idid^2 + onoise_total_{$generator}_igig^2 + onoise_total_{$generator}_flicker^2) / $midband
+echo "noise_follower1 = $&noise_follower1"
+set generator = "n.xpreamp.xsink1.nsg13_hv_nmos"
+let noise_sink1 = sqrt(onoise_total_{$generator}_idid^2 + onoise_total_{$generator}_igig^2 + onoise_total_{$generator}_flicker^2) / $midband
+echo "noise_sink1 = $&noise_sink1"
+set generator = "n.xpreamp.xdriver1.nsg13_hv_pmos"
+let noise_driver1 = sqrt(onoise_total_{$generator}_idid^2 + onoise_total_{$generator}_igig^2 + onoise_total_{$generator}_flicker^2) / $midband
+echo "noise_driver1 = $&noise_driver1"
+set generator = "n.xpreamp.xload1.nsg13_hv_nmos"
+let noise_load1 = sqrt(onoise_total_{$generator}_idid^2 + onoise_total_{$generator}_igig^2 + onoise_total_{$generator}_flicker^2) / $midband
+echo "noise_load1 = $&noise_load1"
+set generator = "n.xdiff.xm1.nsg13_hv_nmos"
+let noise_differencing_m1 = sqrt(onoise_total_{$generator}_idid^2 + onoise_total_{$generator}_igig^2 + onoise_total_{$generator}_flicker^2) / $midband
+echo "noise_differencing_m1 = $&noise_differencing_m1"
+set generator = "n.xdiff.xm2.nsg13_hv_nmos"
+let noise_differencing_m2 = sqrt(onoise_total_{$generator}_idid^2 + onoise_total_{$generator}_igig^2 + onoise_total_{$generator}_flicker^2) / $midband
+echo "noise_differencing_m2 = $&noise_differencing_m2"
+set generator = "n.xbias_frontend.xload.nsg13_hv_pmos"
+let noise_bias_photoreceptor_load = sqrt(onoise_total_{$generator}_idid^2 + onoise_total_{$generator}_igig^2 + onoise_total_{$generator}_flicker^2) / $midband
+echo "noise_bias_photoreceptor_load = $&noise_bias_photoreceptor_load"
+set generator = "n.xbias_frontend.xsf.xmaster.nsg13_hv_nmos"
+let noise_bias_follower = sqrt(onoise_total_{$generator}_idid^2 + onoise_total_{$generator}_igig^2 + onoise_total_{$generator}_flicker^2) / $midband
+echo "noise_bias_follower = $&noise_bias_follower"
+.endc
+.end

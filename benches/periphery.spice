@@ -1,0 +1,33 @@
+* BIAS MASTERS
+* An ideal current into a diode-connected master of the slave's own type, so a corner moves the
+* gate line and not the slave's current.
+.subckt nmaster gate vdd vss ib=100n w=1u l=1u
+iref vdd gate {ib}
+xmaster gate gate vss vss sg13_hv_nmos w={w} l={l}
+.ends nmaster
+
+.subckt pmaster gate vdd vss ib=100n w=1u l=1u
+xmaster gate gate vdd vdd sg13_hv_pmos w={w} l={l}
+iref gate vss {ib}
+.ends pmaster
+
+* REQUEST LINE LOAD
+* The PMOS load pulls an idle request line to vdd; the pixel's open drain must overpower it.
+.subckt req_pullup line vbpu vdd
+xload line vbpu vdd vdd sg13_hv_pmos w=0.5u l=4u $ copy of the pullup master, long for a clean current
+cline line 0 100f
+.ends req_pullup
+
+* ACK LEVEL SHIFTER
+* in swings 0 to vddd; ack swings 0 to vdd, active high, onto the 100 fF of the ack line.
+.subckt ack_shifter in ack vddd vdd vss
+xninv inb in vss vss sg13_hv_nmos w=0.6u l=0.45u
+xpinv inb in vddd vddd sg13_hv_pmos w=1.2u l=0.45u
+xnset outb in vss vss sg13_hv_nmos w=4u l=0.45u $ only vddd on its gate, so it must overpower the cross pair
+xnclr out inb vss vss sg13_hv_nmos w=4u l=0.45u
+xpset out outb vdd vdd sg13_hv_pmos w=0.3u l=1u $ weak cross pair so a 1.08 V gate wins at ss_cold
+xpclr outb out vdd vdd sg13_hv_pmos w=0.3u l=1u
+xnbuf ack outb vss vss sg13_hv_nmos w=1u l=0.45u
+xpbuf ack outb vdd vdd sg13_hv_pmos w=2u l=0.45u
+cack ack vss 100f
+.ends ack_shifter

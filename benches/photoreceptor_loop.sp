@@ -1,0 +1,28 @@
+photoreceptor loop from photocurrent to vph
+.include benches/periphery.spice
+.include benches/photodiode.spice
+.include benches/bias_frontend.spice
+.param iph=2n
+
+vdd vdd 0 {vdd}
+xbias vg_pr vb_pr vb_sf vref1 vref2 vdd 0 bias_frontend
+xdut pd vph vg_pr vb_pr vdd 0 photoreceptor
+xpd pd logi 0 photodiode iph={iph}
+vlogi logi 0 dc 0 ac 1
+
+.control
+save vph pd @n.xdut.xclamp.nsg13_hv_nmos[gm] @n.xdut.xclamp.nsg13_hv_nmos[gds] @n.xdut.xload.nsg13_hv_pmos[gm] @n.xdut.xload.nsg13_hv_pmos[gds]
+
+* CLAMP GAIN
+* gm of the clamp over the conductance of its own output node, without the feedback source.
+op
+let clamp_gain = @n.xdut.xclamp.nsg13_hv_nmos[gm] / (@n.xdut.xclamp.nsg13_hv_nmos[gds] + @n.xdut.xload.nsg13_hv_pmos[gm] + @n.xdut.xload.nsg13_hv_pmos[gds])
+echo "clamp_gain = $&clamp_gain"
+
+* PEAKING
+ac dec 40 0.1 100meg
+let response = mag(v(vph))
+let peaking = db(vecmax(response) / response[0])
+echo "peaking_db = $&peaking"
+.endc
+.end

@@ -1,0 +1,83 @@
+ramps: the whole channel answering log-intensity ramps, acknowledged and counted by aer_rx
+.include benches/channel.spice
+.include benches/thresholds.spice
+
+.param iph=2n
+.param sense = {iph > 10n ? -1 : 1}
+.param vddd=1.2
+
+* SUPPLIES
+vsupply vdd 0 {vdd}
+vlogic vddd 0 {vddd}
+vref_source vref_drive 0 {vrefdc}
+rref vref_drive vref 10k
+von_source von_drive 0 {vrefdc - vthr}
+ron von_drive von 10k
+voff_source voff_drive 0 {vrefdc + vthr}
+roff voff_drive voff 10k
+
+* STIMULUS
+* At 20 nA the ramps go down first, so the photocurrent stays within 20 pA to 20 nA.
+vsense sense_level 0 {sense}
+vstim logi 0 pwl(0 0 0.3m 0 2.3m {sense} 2.9m {sense} 4.9m 0 5.4m 0)
+xchannel logi ack_logic rx_on rx_off vref von voff vddd vdd 0 channel iph={iph} iph_mean={iph}
+
+* RECEIVER AND RESET
+* The bench ORs its own ack pulses into aer_rx's ack: high for the first 50 us, so the pixel leaves
+* power-up in reset, and for 10 us before the second ramp, so each ramp starts from a reset.
+vclock clock 0 pulse(0 {vddd} 0.5u 10n 10n 0.49u 1u)
+vreset reset_n 0 pwl(0 0 5u 0 5.01u {vddd})
+vforce force 0 pwl(0 {vddd} 50u {vddd} 50.01u 0 2.8m 0 2.80001m {vddd} 2.81m {vddd} 2.81001m 0)
+.model to_logic adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=1n fall_delay=1n)
+.model to_level dac_bridge(out_low=0 out_high={vddd} t_rise=5n t_fall=5n)
+.model count_level dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)
+.model or_gate d_or(rise_delay=1n fall_delay=1n)
+.model receiver d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/aer_rx.vvp"]
+ain [clock reset_n rx_on rx_off force] [dclock dreset_n dreq_on_n dreq_off_n dforce] to_logic
+arx [dclock dreset_n dreq_on_n dreq_off_n] [dack on7 on6 on5 on4 on3 on2 on1 on0 off7 off6 off5 off4 off3 off2 off1 off0] receiver
+aor [dack dforce] dack_out or_gate
+aack [dack_out] [ack_drive] to_level
+rack ack_drive ack_logic 1k
+
+* EVENT COUNTERS
+acount [on0 on1 on2 on3 on4 on5 on6 on7 off0 off1 off2 off3 off4 off5 off6 off7]
++ [c_on0 c_on1 c_on2 c_on3 c_on4 c_on5 c_on6 c_on7 c_off0 c_off1 c_off2 c_off3 c_off4 c_off5 c_off6 c_off7] count_level
+bon on_total 0 v = v(c_on0)+2*v(c_on1)+4*v(c_on2)+8*v(c_on3)+16*v(c_on4)+32*v(c_on5)+64*v(c_on6)+128*v(c_on7)
+boff off_total 0 v = v(c_off0)+2*v(c_off1)+4*v(c_off2)+8*v(c_off3)+16*v(c_off4)+32*v(c_off5)+64*v(c_off6)+128*v(c_off7)
+
+.save v(rx_on) v(rx_off) v(on_total) v(off_total) v(logi) v(xchannel.xpixel.vph) v(xchannel.xpixel.vdiff) v(xchannel.req_on_n) v(xchannel.req_off_n) v(xchannel.ack)
+
+.control
+tran 1u 5.4m
+* counts at the window edges: after the first reset, ramp starts and ends (+0.2 ms for latency), end
+meas tran on_start find v(on_total) at=60u
+meas tran on_r1 find v(on_total) at=0.3m
+meas tran on_e1 find v(on_total) at=2.5m
+meas tran on_r2 find v(on_total) at=2.9m
+meas tran on_e2 find v(on_total) at=5.1m
+meas tran on_end find v(on_total) at=5.4m
+meas tran off_start find v(off_total) at=60u
+meas tran off_r1 find v(off_total) at=0.3m
+meas tran off_e1 find v(off_total) at=2.5m
+meas tran off_r2 find v(off_total) at=2.9m
+meas tran off_e2 find v(off_total) at=5.1m
+meas tran off_end find v(off_total) at=5.4m
+meas tran sense_dc find v(sense_level) at=1u
+let rising_first = sense_dc > 0
+let on_first = round(on_e1 - on_r1)
+let on_second = round(on_e2 - on_r2)
+let off_first = round(off_e1 - off_r1)
+let off_second = round(off_e2 - off_r2)
+let on_count = rising_first * on_first + (1 - rising_first) * on_second
+let off_count = rising_first * off_second + (1 - rising_first) * off_first
+let wrong_count = round(on_end - on_start) + round(off_end - off_start) - on_count - off_count
+echo "on_count = $&on_count"
+echo "off_count = $&off_count"
+echo "wrong_count = $&wrong_count"
+meas tran rx_on_max max v(rx_on)
+meas tran rx_off_max max v(rx_off)
+let rx_max_v = max(rx_on_max, rx_off_max)
+echo "rx_max_v = $&rx_max_v"
+wrdata ramps_wave.txt v(logi) v(xchannel.xpixel.vph) v(xchannel.xpixel.vdiff) v(xchannel.req_on_n) v(xchannel.req_off_n) v(xchannel.ack)
+.endc
+.end

@@ -1,0 +1,36 @@
+threshold: log contrast at the first ON and OFF request, each ramp from a reset
+.include benches/channel.spice
+.include benches/thresholds.spice
+
+.param iph=2n
+.param vddd=1.2
+
+vsupply vdd 0 {vdd}
+vlogic vddd 0 {vddd}
+vhalf half 0 {vdd/2}
+vref_source vref_drive 0 {vrefdc}
+rref vref_drive vref 10k
+von_source von_drive 0 {vrefdc - vthr}
+ron von_drive von 10k
+voff_source voff_drive 0 {vrefdc + vthr}
+roff voff_drive voff 10k
+
+* STIMULUS
+* 0.5 e-folds per ms: a few microseconds of latency bias the contrast by under 0.005.
+vstim logi 0 pwl(0 0 0.2m 0 1.4m 0.6 1.6m 0.6 2.8m 0 3.0m 0)
+vack ack_drive 0 pwl(0 {vddd} 50u {vddd} 50.1u 0 1.4m 0 1.4001m {vddd} 1.42m {vddd} 1.4201m 0)
+rack ack_drive ack_logic 1k
+xchannel logi ack_logic rx_on rx_off vref von voff vddd vdd 0 channel iph={iph} iph_mean={iph}
+
+.save v(logi) v(half) v(xchannel.req_on_n) v(xchannel.req_off_n)
+
+.control
+tran 1u 3.0m
+meas tran x_on find v(logi) when v(xchannel.req_on_n)=v(half) fall=1 from=0.2m to=1.4m
+meas tran x_off find v(logi) when v(xchannel.req_off_n)=v(half) fall=1 from=1.6m to=3.0m
+let theta_on = x_on
+let theta_off = 0.6 - x_off
+echo "theta_on = $&theta_on"
+echo "theta_off = $&theta_off"
+.endc
+.end
