@@ -34,7 +34,6 @@ xchannel logi ack_logic rx_on rx_off vref von voff vddd vdd 0 channel iph={iph} 
 .save v(logi) v(half) v(setting_step) v(step_level) v(xchannel.xpixel.vdiff) v(xchannel.req_on_n) v(xchannel.req_off_n)
 
 .control
-option reltol=1e-5
 tran 1u 7.0m
 meas tran vdiff_0 find v(xchannel.xpixel.vdiff) at=0.29m
 meas tran vdiff_1 find v(xchannel.xpixel.vdiff) at=0.79m

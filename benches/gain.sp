@@ -18,6 +18,7 @@ roff voff_drive voff 10k
 
 * STIMULUS
 * A step of 0.05 e-folds moves vph by about 1.3 mV and vdiff by about 80 mV, well inside the thresholds.
+* reltol stays at 1e-4: at 1e-5 the .op of the adaptation loops fails, and a step of 0.1 gives the same gain within 0.2%.
 vstim logi 0 pwl(0 0 0.3m 0 0.31m {step} 0.8m {step} 0.81m 0 1.3m 0)
 vack ack_drive 0 pwl(0 {vddd} 50u {vddd} 50.1u 0)
 rack ack_drive ack_logic 1k
@@ -29,7 +30,6 @@ btemp kelvin 0 v = temper + 273.15
 + v(xchannel.req_on_n) v(xchannel.req_off_n)
 
 .control
-option reltol=1e-5
 tran 1u 1.3m
 meas tran vph_0 find v(xchannel.xpixel.vph) at=0.29m
 meas tran vph_1 find v(xchannel.xpixel.vph) at=0.79m
@@ -50,12 +50,24 @@ let dvo = ((vo_1 - vo_0) + (vo_1 - vo_2)) / 2
 let dvdiff = ((vdiff_1 - vdiff_0) + (vdiff_1 - vdiff_2)) / 2
 let thermal = 8.617333e-5 * kelvin
 let gain_vv = -dvdiff / dvph
+* A transient fallback from a failed .op leaves the adaptation loops moving, and vo drifts by tens of
+* mV over the run. The gain is then not this circuit's, so the figure is voided to 0.
+let vo_drift_mv = abs(vo_2 - vo_0) * 1000
+if vo_drift_mv gt 2
+  let gain_vv = 0
+end
 let preamp_gain = dvo / dvph
 let differencing_gain = -dvdiff / dvo
 let a_pr = dvph / (thermal * dx)
 let total_gain = -dvdiff / (thermal * dx)
 * A request during the steps means a threshold was crossed, so the steps were too large for this gain.
-let request_seen = (req_on_min < 1.5) + (req_off_min < 1.5)
+let request_seen = 0
+if req_on_min lt 1.5
+  let request_seen = request_seen + 1
+end
+if req_off_min lt 1.5
+  let request_seen = request_seen + 1
+end
 echo "gain_vv = $&gain_vv"
 echo "preamp_gain = $&preamp_gain"
 echo "differencing_gain = $&differencing_gain"
@@ -63,6 +75,7 @@ echo "a_pr = $&a_pr"
 echo "total_gain = $&total_gain"
 let dvph_mv = dvph * 1000
 echo "dvph_mv = $&dvph_mv"
+echo "vo_drift_mv = $&vo_drift_mv"
 echo "request_seen = $&request_seen"
 .endc
 .end

@@ -3,15 +3,16 @@ noise from the photodiode to vdiff at 200 pA
 .include benches/photodiode.spice
 .include benches/bias_frontend.spice
 .include benches/bias_backend.spice
+.include benches/bias_adaptation.spice
 .include benches/thresholds.spice
+.include cells/adaptation.spice
 
-* The anchor gives the floating node about 1e-14 S, far below the default gmin of 1e-12 S, and with
-* that gmin .op fell back to a transient op that left vdiff at a rail. A lower gmin and more Newton
-* steps let .op converge.
+* The anchor gives the floating node about 1e-14 S and the adaptation amplifiers run on pA, far below
+* the default gmin of 1e-12 S. With that gmin .op fell back to a transient op that left vdiff and
+* vadc1 at a rail. A lower gmin and more Newton steps let .op converge.
 .options itl1=500 gmin=1e-15
 
 .param iph=200p
-.csparam supply={vdd}
 
 vsupply vdd 0 {vdd}
 vref vref 0 {vrefdc}
@@ -22,11 +23,13 @@ voff voff 0 {vrefdc + vthr}
 xbias_frontend vg_pr vb_pr vb_sf vref1 vref2 vdd 0 bias_frontend
 xbias_backend vb_diff vb_cmp vb_refr vdd 0 bias_backend
 
-* VADC LINES
-* Held by sources at the values that the search below finds at this corner, in place of the adaptation
-* cell, whose .op does not converge yet.
-vadc1 vadc1 0 2.0
-vadc2 vadc2 0 0.9
+* ADAPTATION
+* The mean photodiode sees the pixel's photocurrent, so the replica and the pixel share one operating point.
+xbias_adaptation vb_fb vdd 0 bias_adaptation
+vboost boost 0 0
+vmean mean 0 0
+xmean_photodiode pdm mean 0 photodiode iph={iph}
+xadaptation pdm vg_pr vb_pr vb_sf vref1 vref2 vb_fb boost vadc1 vadc2 vdd 0 adaptation
 
 * CHAIN
 * The reset switch is released but anchored, so .op finds the floating node near vref.
@@ -47,41 +50,20 @@ cw_vo vo 0 3f
 cw_vdiff vdiff 0 2f
 
 .control
-* VADC SEARCH
-* vadc1 brings vo1 to vref1, then vadc2 brings vo to vref2, as the adaptation loops would. A coarse
-* sweep near the expected level, then a fine one around its crossing. Points far from the operating
-* point end in slow transient ops, so the ranges stay narrow.
-let low1 = supply - 1.8
-let high1 = supply - 0.8
-dc vadc1 $&low1 $&high1 0.01
-let error1 = v(vo1) - v(vref1)
-meas dc coarse1 when error1=0 cross=1
-let low1 = coarse1 - 0.01
-let high1 = coarse1 + 0.01
-dc vadc1 $&low1 $&high1 0.001
-let error1 = v(vo1) - v(vref1)
-meas dc vadc1_v when error1=0 cross=1
-alter vadc1 dc = $&vadc1_v
-
-dc vadc2 0.5 1.4 0.01
-let error2 = v(vo) - v(vref2)
-meas dc coarse2 when error2=0 cross=1
-let low2 = coarse2 - 0.01
-let high2 = coarse2 + 0.01
-dc vadc2 $&low2 $&high2 0.001
-let error2 = v(vo) - v(vref2)
-meas dc vadc2_v when error2=0 cross=1
-alter vadc2 dc = $&vadc2_v
-
 * OPERATING POINT
 op
 let offset = 1000 * (v(vdiff) - v(vref))
 echo "vdiff_offset_mv = $&offset"
 set offset_mv = "$&offset"
+let vadc1_v = v(vadc1)
+let vadc2_v = v(vadc2)
+echo "vadc1_v = $&vadc1_v"
+echo "vadc2_v = $&vadc2_v"
 let vo1_error = 1000 * (v(vo1) - v(vref1))
 let vo_error = 1000 * (v(vo) - v(vref2))
 echo "vo1_error_mv = $&vo1_error"
 echo "vo_error_mv = $&vo_error"
+set vo_error_mv = "$&vo_error"
 
 * GAIN AND HIGH-PASS CORNER
 ac dec 20 1m 10meg
@@ -95,8 +77,12 @@ set midband = "$&midband_gain"
 * The summary interval of 1000 points keeps the per-device totals without printing every point.
 noise v(vdiff) vlogi dec 20 1 1meg 1000
 let noise_rms = onoise_total / $midband
-if abs($offset_mv) > 50
+if abs($offset_mv) gt 50
   echo "vdiff is more than 50 mV from vref, so the noise figure is void"
+  let noise_rms = 1
+end
+if abs($vo_error_mv) gt 50
+  echo "the adaptation left vo more than 50 mV from vref2, so the noise figure is void"
   let noise_rms = 1
 end
 echo "noise_rms = $&noise_rms"
@@ -139,5 +125,11 @@ echo "noise_bias_photoreceptor_load = $&noise_bias_photoreceptor_load"
 set generator = "n.xbias_frontend.xsf.xmaster.nsg13_hv_nmos"
 let noise_bias_follower = sqrt(onoise_total_{$generator}_idid^2 + onoise_total_{$generator}_igig^2 + onoise_total_{$generator}_flicker^2) / $midband
 echo "noise_bias_follower = $&noise_bias_follower"
+
+* REMAINDER
+* Every device not listed above, the adaptation cell among them.
+let listed = noise_photodiode^2 + noise_feedback^2 + noise_clamp^2 + noise_photoreceptor_load^2 + noise_follower1^2 + noise_sink1^2 + noise_driver1^2 + noise_load1^2 + noise_differencing_m1^2 + noise_differencing_m2^2 + noise_bias_photoreceptor_load^2 + noise_bias_follower^2
+let noise_other = sqrt(abs((onoise_total / $midband)^2 - listed))
+echo "noise_other = $&noise_other"
 .endc
 .end

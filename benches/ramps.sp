@@ -25,10 +25,14 @@ xchannel logi ack_logic rx_on rx_off vref von voff vddd vdd 0 channel iph={iph} 
 * RECEIVER AND RESET
 * The bench ORs its own ack pulses into aer_rx's ack: high for the first 50 us, so the pixel leaves
 * power-up in reset, and for 10 us before the second ramp, so each ramp starts from a reset.
-vclock clock 0 pulse(0 {vddd} 0.5u 10n 10n 0.49u 1u)
+* The clock only reaches aer_rx. A sine has no breakpoints, and tmax = 0.2 us gives each half period
+* its own timepoints, so the bridge sees every edge without forcing the solver into tiny steps.
+vclock clock 0 sin({vddd/2} {vddd/2} 1meg)
 vreset reset_n 0 pwl(0 0 5u 0 5.01u {vddd})
 vforce force 0 pwl(0 {vddd} 50u {vddd} 50.01u 0 2.8m 0 2.80001m {vddd} 2.81m {vddd} 2.81001m 0)
-.model to_logic adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=1n fall_delay=1n)
+* d_cosim cannot step back in time. Every event reaches aer_rx through a bridge with a delay, so the
+* analog step that saw an edge is accepted before aer_rx hears of it; a rejected step withdraws the event.
+.model to_logic adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=50n fall_delay=50n)
 .model to_level dac_bridge(out_low=0 out_high={vddd} t_rise=5n t_fall=5n)
 .model count_level dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)
 .model or_gate d_or(rise_delay=1n fall_delay=1n)
@@ -45,10 +49,10 @@ acount [on0 on1 on2 on3 on4 on5 on6 on7 off0 off1 off2 off3 off4 off5 off6 off7]
 bon on_total 0 v = v(c_on0)+2*v(c_on1)+4*v(c_on2)+8*v(c_on3)+16*v(c_on4)+32*v(c_on5)+64*v(c_on6)+128*v(c_on7)
 boff off_total 0 v = v(c_off0)+2*v(c_off1)+4*v(c_off2)+8*v(c_off3)+16*v(c_off4)+32*v(c_off5)+64*v(c_off6)+128*v(c_off7)
 
-.save v(rx_on) v(rx_off) v(on_total) v(off_total) v(logi) v(xchannel.xpixel.vph) v(xchannel.xpixel.vdiff) v(xchannel.req_on_n) v(xchannel.req_off_n) v(xchannel.ack)
+.save v(sense_level) v(rx_on) v(rx_off) v(on_total) v(off_total) v(logi) v(xchannel.xpixel.vph) v(xchannel.xpixel.vdiff) v(xchannel.req_on_n) v(xchannel.req_off_n) v(xchannel.ack)
 
 .control
-tran 1u 5.4m
+tran 1u 5.4m 0 0.2u
 * counts at the window edges: after the first reset, ramp starts and ends (+0.2 ms for latency), end
 meas tran on_start find v(on_total) at=60u
 meas tran on_r1 find v(on_total) at=0.3m
@@ -63,14 +67,14 @@ meas tran off_r2 find v(off_total) at=2.9m
 meas tran off_e2 find v(off_total) at=5.1m
 meas tran off_end find v(off_total) at=5.4m
 meas tran sense_dc find v(sense_level) at=1u
-let rising_first = sense_dc > 0
-let on_first = round(on_e1 - on_r1)
-let on_second = round(on_e2 - on_r2)
-let off_first = round(off_e1 - off_r1)
-let off_second = round(off_e2 - off_r2)
+let rising_first = sense_dc gt 0
+let on_first = floor(on_e1 - on_r1 + 0.5)
+let on_second = floor(on_e2 - on_r2 + 0.5)
+let off_first = floor(off_e1 - off_r1 + 0.5)
+let off_second = floor(off_e2 - off_r2 + 0.5)
 let on_count = rising_first * on_first + (1 - rising_first) * on_second
 let off_count = rising_first * off_second + (1 - rising_first) * off_first
-let wrong_count = round(on_end - on_start) + round(off_end - off_start) - on_count - off_count
+let wrong_count = floor(on_end - on_start + 0.5) + floor(off_end - off_start + 0.5) - on_count - off_count
 echo "on_count = $&on_count"
 echo "off_count = $&off_count"
 echo "wrong_count = $&wrong_count"

@@ -48,10 +48,12 @@ xbias_backend vb_diff vb_cmp vb_refr vdd 0 bias_backend
 xbias_adaptation vb_fb vdd 0 bias_adaptation
 
 * REQUEST LINES AND LOOP-BACK
-* For .op alone a bench transistor holds req_on_n low, so the loop-back keeps the pixel in reset and its
-* floating node has a DC path. vadc1 and vadc2 do not depend on that state.
-vop_hold op_hold 0 dc {vdd} pwl(0 0 1 0)
-xop_hold req_on_n op_hold 0 0 sg13_hv_nmos w=1u l=0.45u
+* While boost is on, and in .op, a bench transistor holds req_on_n low, so the loop-back keeps the pixel
+* in reset. Otherwise every 40 mV that the boosted loops move vo is an event, and these events stopped
+* the transient on timestep too small at ss_cold and ff_hot. In .op the reset also gives the floating
+* node a DC path. vadc1 and vadc2 do not depend on that state.
+vreset_hold reset_hold 0 dc {vdd} pwl(0 0 {ramp} {vdd} {boost_end} {vdd} {boost_end + 10u} 0)
+xreset_hold req_on_n reset_hold 0 0 sg13_hv_nmos w=1u l=0.45u
 xpullup_master vb_pullup vdd 0 pmaster ib=0.5u w=0.5u l=4u
 xpullup_on req_on_n vb_pullup vdd req_pullup
 xpullup_off req_off_n vb_pullup vdd req_pullup
@@ -69,13 +71,13 @@ set final2 = $&op2
 echo "vadc1_op_v = $final1"
 echo "vadc2_op_v = $final2"
 
-* The pixel's reset events fail to converge with the tiny gmin, which only .op needs.
-option gmin=1e-12
-tran 10u 100m 0 5u
+* Only .op needs the smaller gmin, so the transient runs with the project's value.
+option gmin=1e-15
+tran 10u 100m 0 20u
 
 * SETTLING
-* The error starts near 2 V. Its last downward crossing of 5 mV is the settling time; the last sample
-* is forced to zero so that the crossing always exists, and a run that ends above 5 mV is failed below.
+* The error starts near 2 V, and its last downward crossing of 5 mV is the settling time. The last
+* sample is forced to zero so that the crossing always exists, and a run that ends above 5 mV is failed.
 let error1 = abs(v(vadc1) - $final1)
 let error2 = abs(v(vadc2) - $final2)
 let error = error1 * (error1 gt error2) + error2 * (error1 le error2)

@@ -1,7 +1,7 @@
 .subckt photoreceptor pd vph vg_pr vb_pr vdd vss
 
 * FEEDBACK
-xfb pd vg_pr vph vdd sg13_hv_pmos w=5u l=0.5u ng=2 $ IC 0.012 at 20 nA (33 nA/um at IC 0.1, L=0.45); wider leaks over 3% of 20 pA at ff_hot
+xfb pd vg_pr vph vdd sg13_hv_pmos w=5u l=0.5u ng=2 $ IC 0.012 at 20 nA (33 nA/um at IC 0.1, L=0.45); drain leak 3% of 20 pA at ff_hot, so no wider
 
 * CLAMP AMPLIFIER
 * The load is a diode in strong inversion, so the clamp gain is gm/ID of the clamp over gm/ID of the
