@@ -84,6 +84,11 @@ let peaking_db = peaking1_db
 if peaking2_db gt peaking1_db
   let peaking_db = peaking2_db
 end
+* The largest response is never below the first point, so a tiny negative value is interpolation in
+* meas; the peaking is then zero.
+if peaking_db lt 0
+  let peaking_db = 0
+end
 echo "corner1_hz = $&corner1_hz"
 echo "corner2_hz = $&corner2_hz"
 echo "peaking1_db = $&peaking1_db"

@@ -34,6 +34,8 @@ xpullup_on req_on_n vb_pullup vdd req_pullup
 xpullup_off req_off_n vb_pullup vdd req_pullup
 xreceiver_on req_on_n rx_on vddd vss req_receiver
 xreceiver_off req_off_n rx_off vddd vss req_receiver
+crx_on rx_on vss 5f $ synchroniser input and its route
+crx_off rx_off vss 5f
 
 * ACKNOWLEDGE
 xack_shifter ack_logic ack vddd vdd vss ack_shifter

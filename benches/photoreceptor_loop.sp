@@ -8,6 +8,14 @@ vdd vdd 0 {vdd}
 xbias vg_pr vb_pr vb_sf vref1 vref2 vdd 0 bias_frontend
 xdut pd vph vg_pr vb_pr vdd 0 photoreceptor
 xpd pd logi 0 photodiode iph={iph}
+
+* NEXT STAGE
+* The preamp loads vph with its first follower. Its vadc lines sit near the adaptation cell's
+* typical values, which set the follower's own operating point well enough for its input load.
+xload vph vo1 vo vadc1 vadc2 vb_sf vdd 0 preamp
+vadc1 vadc1 0 {vdd - 1.23}
+vadc2 vadc2 0 0.9
+cwire vph 0 1f
 vlogi logi 0 dc 0 ac 1
 
 .control

@@ -49,7 +49,7 @@ acount [on0 on1 on2 on3 on4 on5 on6 on7 off0 off1 off2 off3 off4 off5 off6 off7]
 bon on_total 0 v = v(c_on0)+2*v(c_on1)+4*v(c_on2)+8*v(c_on3)+16*v(c_on4)+32*v(c_on5)+64*v(c_on6)+128*v(c_on7)
 boff off_total 0 v = v(c_off0)+2*v(c_off1)+4*v(c_off2)+8*v(c_off3)+16*v(c_off4)+32*v(c_off5)+64*v(c_off6)+128*v(c_off7)
 
-.save v(sense_level) v(rx_on) v(rx_off) v(on_total) v(off_total) v(logi) v(xchannel.xpixel.vph) v(xchannel.xpixel.vdiff) v(xchannel.req_on_n) v(xchannel.req_off_n) v(xchannel.ack)
+.save v(vddd) v(sense_level) v(rx_on) v(rx_off) v(on_total) v(off_total) v(logi) v(xchannel.xpixel.vph) v(xchannel.xpixel.vdiff) v(xchannel.req_on_n) v(xchannel.req_off_n) v(xchannel.ack)
 
 .control
 tran 1u 5.4m 0 0.2u
@@ -80,8 +80,13 @@ echo "off_count = $&off_count"
 echo "wrong_count = $&wrong_count"
 meas tran rx_on_max max v(rx_on)
 meas tran rx_off_max max v(rx_off)
-let rx_max_v = max(rx_on_max, rx_off_max)
-echo "rx_max_v = $&rx_max_v"
+meas tran logic_supply find v(vddd) at=1u
+let rx_peak = rx_on_max
+if rx_off_max gt rx_peak
+  let rx_peak = rx_off_max
+end
+let rx_over_pct = 100 * (rx_peak / logic_supply - 1)
+echo "rx_over_pct = $&rx_over_pct"
 wrdata ramps_wave.txt v(logi) v(xchannel.xpixel.vph) v(xchannel.xpixel.vdiff) v(xchannel.req_on_n) v(xchannel.req_off_n) v(xchannel.ack)
 .endc
 .end

@@ -60,4 +60,9 @@ xload2b left2 right2 vdd vdd sg13_hv_pmos w=2u l=4u $ matched to xload2a
 xpass2 vadc2 left2 vdd vdd sg13_hv_pmos w=8u l=1u $ carries the sink less the stage-2 current, about 1 uA
 xsink2 vadc2 vb_sf vss vss sg13_hv_nmos w=30u l=8u $ 15 copies of the vb_sf master, above the load of replica and pixel
 xcomp2 left2 vadc2 cap_cmim w=26u l=26u $ as xcomp1
+
+* OPERATING-POINT HINT
+* Newton's method alone can leave these pA loops at a rail and fall back to a transient op, whose
+* vadc lines then drift for seconds. The hint puts it near the typical solution, tracking vdd.
+.nodeset v(hold1)={vdd-0.48} v(hold2)={vdd-0.91} v(vadc1)={vdd-1.23} v(vadc2)=0.9
 .ends adaptation

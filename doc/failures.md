@@ -5,3 +5,42 @@ Each entry gives what failed, its cause and its fix. Attempts at a limit that is
 ## Bench models
 
 - The shot-noise resistor of the photodiode model gave no noise in .noise. Its value used `temper`, which makes ngspice treat it as a behavioural resistor, and those are noiseless. The value is now fixed at 27 C and follows the absolute temperature through tc1 = 1/300.15, so 4kT/R stays 2qI at every temperature (checked at 0, 27 and 70 C against 2qI for 200 pA).
+
+## Photoreceptor
+
+- A feedback transistor of 4u/2u gave a slope error of 11% at 20 nA, because its inversion coefficient was too high. Its W/L was raised to 10.
+- A feedback transistor of 20u/1u gave a slope error of 14% at 20 pA at ff_hot, because its drain leakage grows with width. 5u/0.5u with two fingers gives 3.2%.
+- A load gated by vb_pr (a current source) gives a clamp gain near 35, because the hv devices have gm/gds of about 45 (NMOS) and 200 (PMOS) at 100 nA. The load is now a diode-connected PMOS in strong inversion, so the gain is the ratio of the two gm/ID, about 6. vb_pr is left unused, and vg_pr comes from a vdd-referenced replica so that the load current holds over vdd.
+
+## Preamplifier
+
+- The first stage-2 sizing (driver gm/ID 12, load L = 5u) lost 15% of G_pre for a pixel three times brighter than the mean. A load of L = 15u then left driver 2 only 285 mV of margin at ss_hot, and a pixel three times darker fell to G_pre 6.30 as driver 2 left saturation. The fix was a load of L = 10u and a driver of 1.3u/8u (gm/ID 8.6): 446 mV of margin and G_pre 8.59.
+
+## Differencing stage, comparators and handshake
+
+- The hold-state .op failed and fell back to a transient op (vdiff near 0 V, offset -1500 mV). The 55 mOhm series resistor of the cap_cmim model sat on the high-impedance floating and Miller nodes beside a path of about 1e-14 S. The capacitors now have MINUS on those nodes.
+- A diode-connected copy of the reset switch could not hold both anchor rows at 70 C. The floating node leaks 1.4 to 1.7 fA through the switch junction, and the copy's own drain leaks as much as the sub-fA current that a 0.3 Hz corner needs, so there was no DC solution. The anchor is now a replica of the switch whose gate a bench servo sets for a 35 mV drop, inside the window (28 to 50 mV, 0.11 to 0.3 Hz) where both rows hold at ss_hot.
+- The phase margin at ff_hot was 47 to 53 degrees with a 60 fF Miller capacitor and a 20 um triode resistor after the mirror was enlarged. A 30 um resistor (about 1.3 MOhm) and 79 fF give 64 degrees.
+- The differencing amplifier's offset sigma was 7.0 mV with a 4u/2u pair and a 0.3u/4u mirror, over its share of the threshold budget. An 8u/2u pair and a 0.6u/8u mirror give 4.6 mV.
+- The reset switch injects about 13 mV at vdiff, against about 7 mV in the plan's budget. It is the same in every pixel (0.22 mV spread over 12 seeds), so it moves both thresholds by about 0.008 in log contrast and hardly adds to their sigma. Not fixed: a dummy switch would need an inverted rst, which is not a port of the differencing cell.
+
+## Adaptation cell
+
+- Dividing the amplifier's output current by a 10:1 width ratio (0.4u against 4u) drifted by about two times over corners through the narrow-width effect. A length ratio replaced it, and later the divider was dropped.
+- The pA-level loops sent .op into a transient-op fallback, and op sweeps gave false points. More Newton iterations and gmin stepping that ends at 1e-18 fixed the adaptation benches.
+- With the plus pin of cap_cmim on the hold node, the model's 55 mOhm series resistor left a KCL error of about 15 fA, a false amplifier offset of about 5 mV that the transient also drifted to. The plus pins are now on vdd.
+- The first vadc2 buffer (an NMOS-pair stage driving an NMOS pass device) could not pull the pass gate below its own tail node, so loop 2 railed. It now uses a PMOS pull-up over a fixed sink.
+- At ff_hot a PMOS output device with its drain at 0.8 V leaked about 0.5 pA, more than the amplifier's whole output. The hold nodes are now level-shifted up.
+- A PMOS input pair took up to 20 pA of GIDL at ff_hot when its gate went high, which reversed the amplifier and gave a false .op at the rail. The pair is now NMOS.
+- The NMOS pair went into triode when an input was above the hold node (vo and vref2 sit above hold2). Loop 2 now senses through current copies of the stage-2 load and its master.
+- Pixel events during boosted settling stopped the start-up transient with 'timestep too small' at ss_cold and ff_hot. The pixel is held in reset while boost is on.
+- At ff_hot the boost-on and boost-off equilibria of vadc2 differed by 5.2 mV, so the settle row failed. The mirror diode had only 3 UT of VSD, and the 4 um pair had DIBL. A mirror W/L of 0.01 and a 16 um pair give 2.8 mV.
+- In the whole channel, the .op of the adaptation loops still failed for some mismatch samples (sample 8 of the threshold run) and fell back to a transient op, whose vadc lines then drift for seconds, so no event came in the measuring window. A .nodeset in the adaptation cell, tracking vdd, now starts Newton near the typical solution.
+
+## Benches
+
+- The gain bench asked for reltol = 1e-5, and with it the .op of the adaptation loops fails and falls back to a transient op; vo then drifted by 700 mV and the gain read -892 V/V. The bench runs at reltol = 1e-4: steps of 0.05 and 0.1 e-folds give 65.19 and 65.08 V/V. It now voids its gain when vo drifts by more than 2 mV.
+- The ramps bench with an analog 1 MHz clock into aer_rx took about 9 minutes a run, because every clock edge is a breakpoint with steep edges. A d_osc clock made it fast but d_cosim reported time reversals, because a rejected analog step can fall behind a clock event that Icarus has already run. The clock is now a sine (no breakpoints) with a 0.2 us step limit, and every bridge into aer_rx has a 50 ns delay, so an event reaches Icarus only after the step that saw it is accepted: 4 minutes a run, with no reversal.
+- In ngspice's control language `>` inside `let` is output redirection, not a comparison. `let rising_first = sense_dc > 0` wrote a file named 0. The decks use gt, lt and le.
+- The latency bench first ran two channels in one deck; their joint .op failed and an idle event was timed as latency (-135 us). It now runs one channel and reruns it at 10 nA with alterparam and reset, and voids a figure when a request comes before the step.
+- The noise bench .op at ss_hot fell back to a transient op that left vdiff at a rail, because the default gmin of 1e-12 S swamps the anchor's 1e-14 S. The project runs with gmin = 1e-15.

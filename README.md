@@ -1,0 +1,87 @@
+# davpixel-frontend
+
+davpixel-frontend is one dynamic-vision-sensor pixel channel for an event camera on IHP SG13G2. A
+photodiode current is turned into a logarithmic voltage, amplified about 8 times by a
+strong-inversion preamplifier and 8 times more by an auto-zeroed capacitive differencing stage, and
+two comparators raise an ON or OFF request when the change since the last reset exceeds a
+threshold. The periphery acknowledges each request, which resets the differencing stage and starts
+a refractory delay. A bias-adaptation cell holds the preamplifier's operating point against the
+mean photocurrent. The design concern is low noise at low light. Every circuit is hand-written
+SPICE on the kit's sg13_hv MOS, cap_cmim and rppd devices, and the event receiver is synthesisable
+SystemVerilog.
+
+```
+            vg_pr vb_pr   vadc1 vadc2           vref   von voff      vb_refr   ack
+              |     |       |     |              |      |   |          |        |
+ photodiode +--------------+ +-------------+ C1 +-------------+ +------------+ +------------+
+ model ---->| photoreceptor|-| preamp      |-||-| differencing|-| comparators|-| handshake  |--> req_on_n
+  (pd)      | clamp A ~ 6  | | SF-CS-SF-CS |    | 7T amplifier| | ON, OFF    | | refractory |--> req_off_n
+            +--------------+ +-------------+    | reset switch| +------------+ +------------+
+                          vph      ^     ^  vo  +-------------+ vdiff      rst <-----+
+ mean photo- +---------------------+-----+-+
+ diode ----->| adaptation: replica and two  |   req_receiver (hv, on vddd) -> aer_rx (SystemVerilog):
+  (pdm)      | pA feedback loops, buffers   |   synchronisers, four-phase handshake, event counters;
+             +------------------------------+   ack back through an hv level shifter
+```
+
+## Results
+
+Every figure below comes from transistor-level schematics with estimated wire loads; nothing is
+drawn or extracted yet, and the Python model does not exist yet. The runs are `signoff sim
+signoff/davpixel.toml BENCH` at the corner named, made on 2026-12-20 with the sources of this
+commit. The whole sign-off is `make test`; its open items are listed in `signoff/pending`.
+
+RESULTS_TABLE
+
+## Tools and commands
+
+The project needs `signoff`, the sign-off command installed on the machine. It judges every row
+of the specification from the benches in `benches/`, and only its last line SIGNOFF PASS means
+signed off. SIGNOFF OPEN means that all that failed is listed in `signoff/pending`. It also needs
+ngspice 45 with its Icarus Verilog co-simulation (`ivlng`), Icarus Verilog 13, the IHP SG13G2 kit
+under `$PDK_ROOT`, GNU make and Python 3 with numpy, scipy, matplotlib and pytest (gdstk is
+installed for the layout script to come).
+
+On a fresh machine with those tools:
+
+| command | what it does |
+|---|---|
+| `make run` | the pixel answering the +1.0 and -1.0 log-intensity ramps at 20 pA, 2 nA and 20 nA at typical, acknowledged by aer_rx; prints each request and writes `doc/ramps_tt.png` |
+| `make test` | pytest on the Python tools, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+
+`make tables` sweeps the kit's hv transistors into the gm/ID tables in `tools/tables/` (generated
+files, with their generator `tools/gmid_sweep.py`), and `make preamp-op` prints the preamplifier's
+operating point, currents and saturation margins at the four corners.
+
+## Pixel ports
+
+| port | direction | level | function |
+|---|---|---|---|
+| pd | in | about 0.55 V | photodiode cathode, 20 pA to 20 nA |
+| vg_pr | bias | vdd - 1.9 V | feedback transistor gate, from a vdd-referenced replica |
+| vb_pr | bias | | kept in the port list, unused by the diode-loaded clamp of this first cut |
+| vadc1 | bias, current | 1.7 to 2.4 V | sources the stage-1 current, about 0.28 uA, from the adaptation buffer |
+| vadc2 | bias, current | 0.8 to 1.0 V | sinks the stage-2 current, about 0.28 uA, into the adaptation buffer |
+| vb_sf | bias | NMOS gate | follower current, 100 nA |
+| vref, von, voff | bias | 1.5 V, vref - 0.33 V, vref + 0.33 V | reset level and thresholds |
+| vb_diff, vb_cmp | bias | NMOS gates | 60 nA and 100 nA units |
+| vb_refr | bias | PMOS gate | refractory recharge, about 5 us at 1 nA |
+| ack | in | 0 to vdd, active high | acknowledge, resets the differencing stage |
+| req_on_n, req_off_n | out, open drain | idle at vdd, pulled up in the periphery | ON and OFF requests, active low |
+| vdd, vss | supply | 3.0 to 3.6 V | |
+
+The request lines idle at vdd, up to 3.6 V, so aer_rx (on vddd, 1.08 to 1.32 V) never sees them
+directly. Each passes through `req_receiver`, two inverters of hv transistors supplied from vddd,
+and the ack from aer_rx goes back through an hv level shifter.
+
+## Layout of the project
+
+| folder | contents |
+|---|---|
+| `cells/` | one subcircuit a file: photoreceptor, preamp, differencing, comparator, handshake, feedback_amp, req_receiver (leaves), pixel and adaptation (levels above) |
+| `rtl/` | aer_rx |
+| `benches/` | ngspice decks, one a bench, and the bench periphery (photodiode model, bias masters, pull-ups, level shifter, loop-back) |
+| `signoff/` | the configuration, the locked limits copied unchanged, and the open items |
+| `tools/` | sizing sweeps and tables, the preamplifier operating-point script, the main-job script |
+| `tests/` | pytest for the Python tools |
+| `doc/` | design review table, design failures, plots |
