@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl tables run test pytest signoff preamp-op clean
+.PHONY: all rtl tables run test pytest signoff preamp-op threshold-cold clean
 
 all: rtl
 
@@ -24,6 +24,10 @@ run: rtl
 
 preamp-op:
 	$(PYTHON) tools/preamp_op.py
+
+# LONG RUNS OUTSIDE CI
+threshold-cold: rtl
+	$(SIGNOFF) sim signoff/davpixel.toml threshold --corner ss_cold --samples 30 -j $(JOBS) --out build/signoff/threshold_cold
 
 # TESTS AND SIGN-OFF
 test: pytest signoff

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and the cases below were worked by hand against it.
+The architecture (davpixel-frontend architecture) was reviewed before any design work, and the cases below were worked by hand against it; R2 marks the cases of a second reading.
 Each row names the test or run that now covers the case and what that run gave. Figures name their
 run and say whether they come from the schematic, the extracted layout or the model.
 
@@ -19,51 +19,51 @@ run and say whether they come from the schematic, the extracted layout or the mo
        10 fF at vph gives 0.053 to 0.062 rms against the 0.04 limit.
      - serious
      - Clamp gain 5 to 10 with a deliberate capacitor at vph.
-     - RESULT_DR1
+     - noise bench at 200 pA, 70 C, schematic: 0.0147 (tt), 0.0145 (ss_hot), 0.0149 (ff_hot), under the limit and the stretch. The clamp gain is 6.3 to 6.4 with 60 fF at vph (own row clamp_gain, 5 to 10). The clamp's own share is 0.0045 at tt, below the 0.028 of the architecture's noise budget, because the differencing stage's bandwidth limits it; per-device shares are printed.
    * - DR-2
      - With the reset switch open the floating node has no DC path, so .op rails the differencing
        amplifier and the noise figure means nothing.
      - serious
      - The noise and hold-state decks hold the switch as a very large resistance from a DC level made
        by a diode-connected copy of the switch; every transient holds ack high for its first 50 us.
-     - RESULT_DR2
+     - noise and differencing_loop benches print vdiff - vref from .op (33 to 39 mV) and the high-pass corner (0.011 to 0.22 Hz) at every corner they run, as own rows. A diode-connected copy of the switch could not hold both at 70 C (see design failures), so the anchor is a replica of the switch whose gate a bench servo sets for a 35 mV drop. All transient benches hold ack high for 50 us.
    * - DR-3
      - An adaptation loop slow enough for a 0.1 Hz corner cannot travel from power-up within a short
        boost, and a settled value read from the last sample hides it.
      - serious
      - Boost of at least 10^4, integrators returned to the rail that minimises travel, final values
        from .op of the same netlist.
-     - RESULT_DR3
+     - startup bench: boost raises the amplifier tails about 4x10^4 times, integrators return to vdd, final values from .op of the same netlist. Settling 3.3 to 5.1 ms at the four corners, within 2.8 mV at the end of boost; adaptation_loop corners 0.038 to 0.059 Hz, K about 3.4 V/V.
    * - DR-4
      - A follower whose VSG moves one for one with vdd carries 3 uA at tt, so the idle current reaches
        4.6 uA.
      - serious
      - No bias current absorbs the supply range. The stage currents enter and leave through the vadc
        lines, which move with vdd, process and mean light.
-     - RESULT_DR4
+     - the stage currents are set by diode masters of the loads' own type (vref1, vref2) and enter and leave through vadc1 and vadc2, which move from 1.78 to 2.35 V and 0.83 to 0.96 V over corners. tools/preamp_op.py prints every branch within 2% of its budget at all four corners; supply bench 1.32 uA at tt.
    * - DR-5
      - A +1.0 ramp from 20 nA exceeds a 50 nA clamp load, the clamp cuts off and the run diverges.
      - serious
      - The 20 nA ramp goes down first, and the clamp load carries about 100 nA.
-     - RESULT_DR5
+     - ramps bench at 20 nA goes down first at every corner (4 to 6 events, none wrong); the clamp load carries about 100 nA at 20 nA. vph_sweep from 20 pA to 60 nA: slope within 1.4 to 3.2% of UT up to 20 nA (own row vph_slope, at most 5%).
    * - DR-6
      - A pixel at 200 pA under a 2 nA mean loses stage-2 gain and A_T falls to about 43.
      - serious
      - Project row at a third and three times the mean, preamp floor of 7.0 at every corner, drivers
        in strong inversion.
-     - RESULT_DR6
+     - gain bench with the mean at 2 nA and the pixel at 0.67 nA and 6 nA: 57.6 V/V worst (ss_hot, 6 nA), against the own row gain_intrascene (50 V/V at tt). preamp_gain 8.0 to 8.2 at every corner (own row, at least 7.0). The 30-seed threshold run at ss_cold is not run yet and stands in the open items.
    * - DR-7
      - A 100 ms start-up run with the receiver clocked at 1 MHz costs 25 to 40 CPU-minutes.
      - serious
      - The start-up bench acknowledges through an unclocked transistor loop-back.
-     - RESULT_DR7
+     - startup bench uses loopback_ack with no clock: 28 s of wall time at ss_hot. The clocked ramps bench takes 4 to 10 minutes a run after the clock was moved to a sine with a step limit (see design failures).
    * - R2-1
      - Request lines idle at vdd (up to 3.6 V) and would drive the thin-oxide inputs of aer_rx,
        which runs from vddd (1.08 to 1.32 V). No bench sees a voltage at a digital input.
      - serious
      - A receiver of hv transistors supplied from vddd sits between each request line and aer_rx
        (req_receiver), as transistors in the ramp benches.
-     - RESULT_R21
+     - ramps bench: aer_rx sees the receiver outputs, which stay within 1 to 4% of vddd at every corner (own row request_logic_level, at most 10%). The port table in the README states the levels.
    * - R2-2
      - Only the five leaves would be extracted, so coupling from the capacitor array over the other
        leaves to the floating node (0.6 fF from rst moves the OFF threshold by 0.057) appears in no
@@ -71,11 +71,11 @@ run and say whether they come from the schematic, the extracted layout or the mo
      - serious
      - The assembled core gets its own analog configuration with DRC, LVS and flat extraction with
        coupling, and the gain, threshold and latency rows run on it.
-     - RESULT_R22
+     - not built yet: the layout does not exist. The rule stands in the open items as core-assembly.
    * - R2-3
      - The vadc lines carry the preamp stage current, but sub-picoampere feedback amplifiers would
        drive them directly, so the loops could not hold them.
      - serious
      - A transistor buffer after each integrator drives its vadc line, and the pixel's share of the
        vadc1 current counts in the idle supply row.
-     - RESULT_R23
+     - the adaptation cell drives each vadc line through a transistor buffer (a PMOS pass device after an NMOS-pair stage, 300 to 650 ohm at 1 kHz), costing the pixel 0.2% of preamp gain at 1 kHz. The supply bench adds the pixel's vadc1 current (0.28 uA) to its vdd pin current.

@@ -73,3 +73,15 @@ def test_read_waves_rejects_garbled_and_empty_text():
         run_pixel.read_waves("0 1 2 x\n")
     with pytest.raises(run_pixel.WaveError):
         run_pixel.read_waves("")
+
+
+# RUN NAMES
+def test_photocurrent_orders_run_names():
+    names = ["tt_iph_20n", "tt_iph_20p", "tt_iph_2n"]
+    assert sorted(names, key=run_pixel.photocurrent) == ["tt_iph_20p", "tt_iph_2n", "tt_iph_20n"]
+    assert run_pixel.photocurrent("ss_hot_iph_0.67n") == pytest.approx(0.67e-9)
+
+
+def test_photocurrent_needs_one_in_the_name():
+    with pytest.raises(run_pixel.WaveError):
+        run_pixel.photocurrent("tt")

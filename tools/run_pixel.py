@@ -58,6 +58,14 @@ def events(waves, vdd):
     return sorted(found)
 
 
+def photocurrent(point):
+    """The photocurrent in a run folder's name such as tt_iph_2n, for ordering the plots."""
+    match = re.search(r"iph_([0-9.]+)([pnu])", point)
+    if not match:
+        raise WaveError(f"no photocurrent in the run name {point!r}")
+    return float(match.group(1)) * {"p": 1e-12, "n": 1e-9, "u": 1e-6}[match.group(2)]
+
+
 def plot(runs, path):
     import matplotlib
     matplotlib.use("Agg")
@@ -94,7 +102,7 @@ def main(argv=None):
         print(done.stderr, end="", file=sys.stderr)
         sys.exit(f"run_pixel: signoff sim failed ({done.returncode})")
 
-    files = sorted((out / "spec" / "ramps").glob("*/ramps_wave.txt"))
+    files = sorted((out / "spec" / "ramps").glob("*/ramps_wave.txt"), key=lambda path: photocurrent(path.parent.name))
     if not files:
         sys.exit(f"run_pixel: no waveform was written under {out}")
     runs = []
