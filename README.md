@@ -27,29 +27,30 @@ SystemVerilog.
 ## Results
 
 Every figure below comes from the transistor-level schematics with estimated wire loads. Nothing is
-drawn or extracted yet, and the Python model does not exist yet. The figures were made by `signoff
-sim signoff/davpixel.toml BENCH --corner CORNER` runs of each bench at each corner on 2026-12-20,
-on the circuits of this commit; the whole sign-off is `make test`, and its open items are listed
-in `signoff/pending`.
+drawn or extracted yet, and the Python model does not exist yet. The figures are those of the
+sign-off run that `make test` made in a fresh clone of this commit on 2026-12-20 (SIGNOFF OPEN,
+9 minutes on 8 cores), where the tt column comes from the same run's typical points. Figures marked
+"outside CI" come from `signoff sim signoff/davpixel.toml BENCH --corner CORNER` runs of the same
+circuits. The open items are listed in `signoff/pending`.
 
-| row | limit | tt | worst corner | corners run |
+| row | limit | tt | worst | corners |
 |---|---|---|---|---|
 | gain_2n, vph to vdiff at 2 nA | at least 50 V/V | 65.2 | 64.1 (ss_cold) | all four |
 | threshold_on | 0.12 to 0.32 | 0.207 | 0.180 (ff_hot), 0.231 (ss_cold) | all four |
 | threshold_off | 0.12 to 0.32 | 0.197 | 0.171 (ff_hot), 0.220 (ss_cold) | all four |
-| threshold_sigma_on, 30 seeds | at most 0.03 | 0.0059 | 0.0063 (ss_cold, outside CI) | tt |
-| threshold_sigma_off, 30 seeds | at most 0.03 | 0.0061 | 0.0065 (ss_cold, outside CI) | tt |
+| threshold_sigma_on, 30 seeds | at most 0.03 | 0.0059 | 0.0063 at ss_cold, outside CI | tt |
+| threshold_sigma_off, 30 seeds | at most 0.03 | 0.0061 | 0.0065 at ss_cold, outside CI | tt |
 | latency_1n, +0.5 step at 1 nA | at most 20 us | 1.75 us | 1.93 us (ss_hot) | all four |
-| noise_200p, 200 pA, 70 C, .noise estimate | at most 0.04 rms | 0.0147 | 0.0149 (ff_hot) | tt, ss_hot, ff_hot |
-| idle_current at 20 nA, 3.3 V | at most 2.5 uA | 1.32 uA | | tt |
+| noise_200p at 200 pA and 70 C, an estimate from .noise | at most 0.04 rms | 0.0147 | 0.0149 (ff_hot) | tt, ss_hot, ff_hot |
+| idle_current at 20 nA and 3.3 V | at most 2.5 uA | 1.32 uA | | tt |
 | noise_200p_stretch | at most 0.025 rms (stretch) | 0.0147 | 0.0149 (ff_hot) | tt, ss_hot, ff_hot |
 | latency_10n_stretch | at most 5 us (stretch) | 1.32 us | 1.44 us (ss_cold) | all four |
-| ramp_on, ramp_off at 20 pA, 2 nA, 20 nA | 3 to 9 events | 4 to 5 | 4 to 6 | all four |
+| ramp_on, ramp_off at 20 pA, 2 nA and 20 nA | 3 to 9 events | 4 to 5 | 4 to 6 | all four |
 | ramp_wrong | none | 0 | 0 | all four |
-| threshold_slope_on, threshold_slope_off | 0.9 to 1.1 | 1.015, 1.036 | 1.017, 1.041 (ff_hot) | tt |
-| photoreceptor_peaking | at most 1 dB | 0.12 dB | 0.26 dB (ss_cold, 20 nA) | all four |
+| threshold_slope_on, threshold_slope_off | 0.9 to 1.1 | 1.013, 1.036 | | tt |
+| photoreceptor_peaking at 20 pA to 20 nA | at most 1 dB | 0.12 dB | 0.26 dB (ss_cold, 20 nA) | all four |
 | differencing_reset_peaking | at most 1 dB | 0.02 dB | 0.42 dB (ff_hot) | all four |
-| differencing_hold_peaking | at most 1 dB | 0.0001 dB | 0.0002 dB | all four |
+| differencing_hold_peaking | at most 1 dB | 0.0001 dB | 0.0002 dB (ss_hot) | all four |
 | adaptation_corner | at most 0.1 Hz | 0.045 Hz | 0.059 Hz (ff_hot) | all four |
 | adaptation_peaking | at most 1 dB | 0 dB | 0 dB | all four |
 | startup_settle | at most 100 ms | 4.5 ms | 5.1 ms (ff_hot) | all four |
@@ -57,20 +58,20 @@ in `signoff/pending`.
 
 Rows of the project's own, from the design review:
 
-| row | limit | tt | worst corner |
-|---|---|---|---|
-| clamp_gain at 200 pA, 70 C | 5 to 10 V/V | 6.37 | 6.32 (ff_hot) |
-| vph_slope, 20 pA to 20 nA | within 5% of UT | 1.8% | 3.2% (ff_hot) |
-| gain_intrascene, pixel at 0.67 nA and 6 nA, mean 2 nA | at least 50 V/V | 58.6 | 57.6 (ss_hot) |
-| preamp_gain | at least 7.0 V/V | 8.15 | 8.02 (ss_cold) |
-| noise and hold anchors, vdiff - vref | within 50 mV | 35 and 36 mV | 39 mV (ss_cold) |
-| noise and hold anchors, high-pass corner | at most 0.3 Hz | 0.19 and 0.03 Hz | 0.22 Hz (ff_hot) |
-| request_logic_level, receiver output above vddd | at most 10% | 2.1% | 3.4% (ss_hot) |
+| row | limit | tt | worst | corners |
+|---|---|---|---|---|
+| clamp_gain at 200 pA and 70 C | 5 to 10 V/V | 6.35 | 6.32 (ff_hot) | tt, ss_hot, ff_hot |
+| vph_slope, 20 pA to 20 nA | within 5% of UT | 1.8% | 3.2% (ff_hot) | all four |
+| gain_intrascene, pixel at 0.67 nA and 6 nA, mean 2 nA | at least 50 V/V | 58.6 | 57.6 at ss_hot, outside CI | tt |
+| preamp_gain | at least 7.0 V/V | 8.15 | 8.01 (ss_cold) | all four |
+| noise and hold anchors, vdiff - vref | within 50 mV | 35 and 36 mV | 39 mV (ss_cold) | as their benches |
+| noise and hold anchors, high-pass corner | at most 0.3 Hz | 0.19 and 0.03 Hz | 0.22 Hz (ff_hot) | as their benches |
+| request_logic_level, receiver output above vddd | at most 10% | 2.1% | 3.4% at ss_hot, outside CI | tt |
 
-The rows at the Python model, the event receiver's self-checking bench and its flow are not built
+The rows of the Python model, the event receiver's self-checking bench and its flow are not built
 yet; they stand in `signoff/pending` with the layout, the error budget and the planted faults.
-Mismatch at ss_cold comes from `make threshold-cold`, outside CI. `doc/ramps_tt.png` shows vph,
-vdiff and the requests of `make run` at typical.
+`make threshold-cold` runs the 30-seed threshold at ss_cold, outside CI. `doc/ramps_tt.png` shows
+vph, vdiff and the requests of `make run` at typical.
 
 ## Tools and commands
 
