@@ -9,12 +9,7 @@ gain: small log steps after a reset, gain from vph to vdiff
 
 vsupply vdd 0 {vdd}
 vlogic vddd 0 {vddd}
-vref_source vref_drive 0 {vrefdc}
-rref vref_drive vref 10k
-von_source von_drive 0 {vrefdc - vthr}
-ron von_drive von 10k
-voff_source voff_drive 0 {vrefdc + vthr}
-roff voff_drive voff 10k
+xthresholds vref von voff 0 threshold_lines
 
 * STIMULUS
 * A step of 0.05 e-folds moves vph by about 1.3 mV and vdiff by about 80 mV, well inside the thresholds.

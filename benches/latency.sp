@@ -8,12 +8,7 @@ latency: +0.5 log step at 1 nA and at 10 nA to the ON request at vdd/2
 vsupply vdd 0 {vdd}
 vlogic vddd 0 {vddd}
 vhalf half 0 {vdd/2}
-vref_source vref_drive 0 {vrefdc}
-rref vref_drive vref 10k
-von_source von_drive 0 {vrefdc - vthr}
-ron von_drive von 10k
-voff_source voff_drive 0 {vrefdc + vthr}
-roff voff_drive voff 10k
+xthresholds vref von voff 0 threshold_lines
 
 * STIMULUS
 * The step has a 100 ns edge. The pixel and its adaptation cell see the same photocurrent.

@@ -9,12 +9,7 @@ ramps: the whole channel answering log-intensity ramps, acknowledged and counted
 * SUPPLIES
 vsupply vdd 0 {vdd}
 vlogic vddd 0 {vddd}
-vref_source vref_drive 0 {vrefdc}
-rref vref_drive vref 10k
-von_source von_drive 0 {vrefdc - vthr}
-ron von_drive von 10k
-voff_source voff_drive 0 {vrefdc + vthr}
-roff voff_drive voff 10k
+xthresholds vref von voff 0 threshold_lines
 
 * STIMULUS
 * At 20 nA the ramps go down first, so the photocurrent stays within 20 pA to 20 nA.

@@ -7,12 +7,7 @@ supply: idle current of the pixel at 20 nA with no stimulus
 
 vsupply vdd 0 {vdd}
 vlogic vddd 0 {vddd}
-vref_source vref_drive 0 {vrefdc}
-rref vref_drive vref 10k
-von_source von_drive 0 {vrefdc - vthr}
-ron von_drive von 10k
-voff_source voff_drive 0 {vrefdc + vthr}
-roff voff_drive voff 10k
+xthresholds vref von voff 0 threshold_lines
 vstim logi 0 0
 vack ack_drive 0 pwl(0 {vddd} 50u {vddd} 50.1u 0)
 rack ack_drive ack_logic 1k

@@ -8,12 +8,7 @@ threshold: log contrast at the first ON and OFF request, each ramp from a reset
 vsupply vdd 0 {vdd}
 vlogic vddd 0 {vddd}
 vhalf half 0 {vdd/2}
-vref_source vref_drive 0 {vrefdc}
-rref vref_drive vref 10k
-von_source von_drive 0 {vrefdc - vthr}
-ron von_drive von 10k
-voff_source voff_drive 0 {vrefdc + vthr}
-roff voff_drive voff 10k
+xthresholds vref von voff 0 threshold_lines
 
 * STIMULUS
 * 0.5 e-folds per ms: a few microseconds of latency bias the contrast by under 0.005.
