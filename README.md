@@ -28,8 +28,8 @@ SystemVerilog.
 
 Every figure below comes from the transistor-level schematics with estimated wire loads. Nothing is
 drawn or extracted yet, and the Python model does not exist yet. The figures are those of the
-sign-off run that `make test` made in a fresh clone of this commit on 2026-12-20 (SIGNOFF OPEN,
-9 minutes on 8 cores), where the tt column comes from the same run's typical points. Figures marked
+sign-off run that `make test` made in a fresh clone on 2026-12-20 (SIGNOFF OPEN, about 11 minutes
+on 8 cores), and the tt column comes from the same run's typical points. Figures marked
 "outside CI" come from `signoff sim signoff/davpixel.toml BENCH --corner CORNER` runs of the same
 circuits. The open items are listed in `signoff/pending`.
 
