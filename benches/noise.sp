@@ -92,43 +92,15 @@ echo "noise_rms = $&noise_rms"
 * flicker vectors per device, and the name picks the one that carries the value.
 let noise_photodiode = onoise_total_r.xphotodiode.rshot_thermal / $midband
 echo "noise_photodiode = $&noise_photodiode"
-set generator = "n.xphoto.xfb.nsg13_hv_pmos"
-let noise_feedback = sqrt(onoise_total_{$generator}_idid^2 + onoise_total_{$generator}_igig^2 + onoise_total_{$generator}_flicker^2) / $midband
-echo "noise_feedback = $&noise_feedback"
-set generator = "n.xphoto.xclamp.nsg13_hv_nmos"
-let noise_clamp = sqrt(onoise_total_{$generator}_idid^2 + onoise_total_{$generator}_igig^2 + onoise_total_{$generator}_flicker^2) / $midband
-echo "noise_clamp = $&noise_clamp"
-set generator = "n.xphoto.xload.nsg13_hv_pmos"
-let noise_photoreceptor_load = sqrt(onoise_total_{$generator}_idid^2 + onoise_total_{$generator}_igig^2 + onoise_total_{$generator}_flicker^2) / $midband
-echo "noise_photoreceptor_load = $&noise_photoreceptor_load"
-set generator = "n.xpreamp.xfollower1.nsg13_hv_nmos"
-let noise_follower1 = sqrt(onoise_total_{$generator}_idid^2 + onoise_total_{$generator}_igig^2 + onoise_total_{$generator}_flicker^2) / $midband
-echo "noise_follower1 = $&noise_follower1"
-set generator = "n.xpreamp.xsink1.nsg13_hv_nmos"
-let noise_sink1 = sqrt(onoise_total_{$generator}_idid^2 + onoise_total_{$generator}_igig^2 + onoise_total_{$generator}_flicker^2) / $midband
-echo "noise_sink1 = $&noise_sink1"
-set generator = "n.xpreamp.xdriver1.nsg13_hv_pmos"
-let noise_driver1 = sqrt(onoise_total_{$generator}_idid^2 + onoise_total_{$generator}_igig^2 + onoise_total_{$generator}_flicker^2) / $midband
-echo "noise_driver1 = $&noise_driver1"
-set generator = "n.xpreamp.xload1.nsg13_hv_nmos"
-let noise_load1 = sqrt(onoise_total_{$generator}_idid^2 + onoise_total_{$generator}_igig^2 + onoise_total_{$generator}_flicker^2) / $midband
-echo "noise_load1 = $&noise_load1"
-set generator = "n.xdiff.xm1.nsg13_hv_nmos"
-let noise_differencing_m1 = sqrt(onoise_total_{$generator}_idid^2 + onoise_total_{$generator}_igig^2 + onoise_total_{$generator}_flicker^2) / $midband
-echo "noise_differencing_m1 = $&noise_differencing_m1"
-set generator = "n.xdiff.xm2.nsg13_hv_nmos"
-let noise_differencing_m2 = sqrt(onoise_total_{$generator}_idid^2 + onoise_total_{$generator}_igig^2 + onoise_total_{$generator}_flicker^2) / $midband
-echo "noise_differencing_m2 = $&noise_differencing_m2"
-set generator = "n.xbias_frontend.xload.nsg13_hv_pmos"
-let noise_bias_photoreceptor_load = sqrt(onoise_total_{$generator}_idid^2 + onoise_total_{$generator}_igig^2 + onoise_total_{$generator}_flicker^2) / $midband
-echo "noise_bias_photoreceptor_load = $&noise_bias_photoreceptor_load"
-set generator = "n.xbias_frontend.xsf.xmaster.nsg13_hv_nmos"
-let noise_bias_follower = sqrt(onoise_total_{$generator}_idid^2 + onoise_total_{$generator}_igig^2 + onoise_total_{$generator}_flicker^2) / $midband
-echo "noise_bias_follower = $&noise_bias_follower"
+let listed = noise_photodiode^2
+foreach generator n.xphoto.xfb.nsg13_hv_pmos n.xphoto.xclamp.nsg13_hv_nmos n.xphoto.xload.nsg13_hv_pmos n.xpreamp.xfollower1.nsg13_hv_nmos n.xpreamp.xsink1.nsg13_hv_nmos n.xpreamp.xdriver1.nsg13_hv_pmos n.xpreamp.xload1.nsg13_hv_nmos n.xdiff.xm1.nsg13_hv_nmos n.xdiff.xm2.nsg13_hv_nmos n.xbias_frontend.xload.nsg13_hv_pmos n.xbias_frontend.xsf.xmaster.nsg13_hv_nmos
+  let share = sqrt(onoise_total_{$generator}_idid^2 + onoise_total_{$generator}_igig^2 + onoise_total_{$generator}_flicker^2) / $midband
+  let listed = listed + share^2
+  echo "share of $generator: $&share"
+end
 
 * REMAINDER
 * Every device not listed above, the adaptation cell among them.
-let listed = noise_photodiode^2 + noise_feedback^2 + noise_clamp^2 + noise_photoreceptor_load^2 + noise_follower1^2 + noise_sink1^2 + noise_driver1^2 + noise_load1^2 + noise_differencing_m1^2 + noise_differencing_m2^2 + noise_bias_photoreceptor_load^2 + noise_bias_follower^2
 let noise_other = sqrt(abs((onoise_total / $midband)^2 - listed))
 echo "noise_other = $&noise_other"
 .endc

@@ -21,13 +21,13 @@ cline line 0 100f
 * ACK LEVEL SHIFTER
 * in swings 0 to vddd; ack swings 0 to vdd, active high, onto the 100 fF of the ack line.
 .subckt ack_shifter in ack vddd vdd vss
-xninv inb in vss vss sg13_hv_nmos w=0.6u l=0.45u
-xpinv inb in vddd vddd sg13_hv_pmos w=1.2u l=0.45u
+xninv inb in vss vss sg13_hv_nmos w=0.6u l=0.45u $ input inverter on vddd, minimum length for speed
+xpinv inb in vddd vddd sg13_hv_pmos w=1.2u l=0.45u $ twice the NMOS width for the weaker holes
 xnset outb in vss vss sg13_hv_nmos w=4u l=0.45u $ only vddd on its gate, so it must overpower the cross pair
-xnclr out inb vss vss sg13_hv_nmos w=4u l=0.45u
+xnclr out inb vss vss sg13_hv_nmos w=4u l=0.45u $ as xnset
 xpset out outb vdd vdd sg13_hv_pmos w=0.3u l=1u $ weak cross pair so a 1.08 V gate wins at ss_cold
-xpclr outb out vdd vdd sg13_hv_pmos w=0.3u l=1u
-xnbuf ack outb vss vss sg13_hv_nmos w=1u l=0.45u
-xpbuf ack outb vdd vdd sg13_hv_pmos w=2u l=0.45u
+xpclr outb out vdd vdd sg13_hv_pmos w=0.3u l=1u $ as xpset
+xnbuf ack outb vss vss sg13_hv_nmos w=1u l=0.45u $ drives the 100 fF ack line in a few ns
+xpbuf ack outb vdd vdd sg13_hv_pmos w=2u l=0.45u $ twice the NMOS width for equal edges
 cack ack vss 100f
 .ends ack_shifter
