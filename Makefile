@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl tables run test pytest signoff preamp-op threshold-cold clean
+.PHONY: all rtl tables layout run test pytest signoff preamp-op threshold-cold crossed intrascene noise-shares clean
 
 all: rtl
 
@@ -26,8 +26,29 @@ preamp-op:
 	$(PYTHON) tools/preamp_op.py
 
 # LONG RUNS OUTSIDE CI
+# Each records its table under runs/, failures included, with the command that made it.
+record = { printf '%s\n\n%s\n\n' "$(1)" "Made by \`make $@\` on $$(date -u +%Y-%m-%d)."; cat $(2)/spec/table.md; \
+	printf '\n%s\n\n```\n' "Every value:"; cat $(2)/spec/values.csv; printf '```\n'; } > $(3)
+
 threshold-cold: rtl
 	$(SIGNOFF) sim signoff/davpixel.toml threshold --corner ss_cold --samples 30 -j $(JOBS) --out build/signoff/threshold_cold
+	$(call record,# Threshold over 30 mismatch samples at ss_cold,build/signoff/threshold_cold,runs/threshold_cold.md)
+
+CROSSED_BENCHES := photoreceptor_loop differencing_loop adaptation_loop gain latency
+
+crossed: rtl
+	$(SIGNOFF) sim runs/crossed.toml $(CROSSED_BENCHES) -j $(JOBS) --out build/signoff/crossed_sweep
+	$(call record,# Block benches at the crossed corners,build/signoff/crossed_sweep,runs/crossed.md)
+
+intrascene: rtl
+	$(PYTHON) tools/intrascene.py --corners tt,ss_hot --jobs $(JOBS) --out runs/intrascene.md
+
+noise-shares:
+	$(SIGNOFF) sim signoff/davpixel.toml noise_shares --schematic --corner tt,ss_hot,ff_hot --at temp=70 -j $(JOBS) --out build/signoff/noise_shares
+	{ printf '%s\n\n%s\n\n```\n' "# Noise of each device at 200 pA and 70 C, schematic" "Made by \`make noise-shares\`, in log-intensity units rms."; \
+	  for log in build/signoff/noise_shares/spec/noise_shares/*/run.log; do \
+	    echo "$$(basename $$(dirname $$log)):"; grep -E '^(noise_rms|noise_photodiode|share of|noise_other)' $$log || exit 1; \
+	  done; printf '```\n'; } > runs/noise_shares.md
 
 # TESTS AND SIGN-OFF
 test: pytest signoff

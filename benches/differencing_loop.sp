@@ -32,6 +32,12 @@ xd_h vo_h vdiff_h vref_h rst_h vb_diff_h vdd 0 differencing
 xon_h von_h vdiff_h on_h vb_cmp_h vdd 0 comparator
 xoff_h vdiff_h voff_h off_h vb_cmp_h vdd 0 comparator
 
+
+* At 0 C the anchored switch conducts about 2e-15 S, as little as the gmin with which .op's gmin
+* stepping ends, so that last step landed far from the solution: at sf and ss, 3.6 V, 0 C the .op fell
+* back to a transient op that left vdiff at the rail. Stepping down to 1e-18 S finds it at every corner.
+.options gmin=1e-18
+
 .control
 * A failed .op turns into a transient op, which shows here as an offset of hundreds of mV.
 op

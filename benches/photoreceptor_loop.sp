@@ -18,19 +18,31 @@ vadc2 vadc2 0 0.9
 cwire vph 0 1f
 vlogi logi 0 dc 0 ac 1
 
+* CLAMP DRIVE
+* Open at first. For the clamp gain it holds pd at its own operating point and carries the test
+* signal, so the loop through the feedback transistor no longer sets pd.
+vforce force 0 dc 0 ac 0
+rforce force pd 1e15
+
 .control
-save vph pd @n.xdut.xclamp.nsg13_hv_nmos[gm] @n.xdut.xclamp.nsg13_hv_nmos[gds] @n.xdut.xload.nsg13_hv_pmos[gm] @n.xdut.xload.nsg13_hv_pmos[gds]
-
-* CLAMP GAIN
-* gm of the clamp over the conductance of its own output node, without the feedback source.
-op
-let clamp_gain = @n.xdut.xclamp.nsg13_hv_nmos[gm] / (@n.xdut.xclamp.nsg13_hv_nmos[gds] + @n.xdut.xload.nsg13_hv_pmos[gm] + @n.xdut.xload.nsg13_hv_pmos[gds])
-echo "clamp_gain = $&clamp_gain"
-
 * PEAKING
+op
+let pd_level = v(pd)
+set pd_level = "$&pd_level"
 ac dec 40 0.1 100meg
 let response = mag(v(vph))
 let peaking = db(vecmax(response) / response[0])
 echo "peaking_db = $&peaking"
+
+* CLAMP GAIN
+* From pd to vph with pd driven, so device probes are not needed and the figure holds on an extracted
+* netlist. It counts the feedback transistor's source conductance at vph, about 1% of the load's.
+alter vforce dc = $pd_level
+alter vforce acmag = 1
+alter vlogi acmag = 0
+alter rforce = 1e-3
+ac lin 1 10 10
+let clamp_gain = mag(v(vph)) / mag(v(pd))
+echo "clamp_gain = $&clamp_gain"
 .endc
 .end

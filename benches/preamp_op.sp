@@ -38,22 +38,22 @@ echo "stage2_na = $&stage2_na"
 * SATURATION MARGINS
 let margin_follower1 = 1000 * (abs(@n.xdut.xfollower1.nsg13_hv_nmos[vds]) - abs(@n.xdut.xfollower1.nsg13_hv_nmos[vdss]))
 echo "margin_mv_follower1 = $&margin_follower1"
-let margin_sink1 = 1000 * (abs(@n.xdut.xsink1.nsg13_hv_nmos[vds]) - abs(@n.xdut.xsink1.nsg13_hv_nmos[vdss]))
-echo "margin_mv_sink1 = $&margin_sink1"
+let margin_sink1 = 1000 * (abs(@n.xdut.xsink1_a.nsg13_hv_nmos[vds]) - abs(@n.xdut.xsink1_a.nsg13_hv_nmos[vdss]))
+echo "margin_mv_sink1_a = $&margin_sink1"
 let margin_mirror = 1000 * (abs(@n.xdut.xmirror.nsg13_hv_pmos[vds]) - abs(@n.xdut.xmirror.nsg13_hv_pmos[vdss]))
 echo "margin_mv_mirror = $&margin_mirror"
 let margin_driver1 = 1000 * (abs(@n.xdut.xdriver1.nsg13_hv_pmos[vds]) - abs(@n.xdut.xdriver1.nsg13_hv_pmos[vdss]))
 echo "margin_mv_driver1 = $&margin_driver1"
-let margin_load1 = 1000 * (abs(@n.xdut.xload1.nsg13_hv_nmos[vds]) - abs(@n.xdut.xload1.nsg13_hv_nmos[vdss]))
-echo "margin_mv_load1 = $&margin_load1"
+let margin_load1 = 1000 * (abs(@n.xdut.xload1_a.nsg13_hv_nmos[vds]) - abs(@n.xdut.xload1_a.nsg13_hv_nmos[vdss]))
+echo "margin_mv_load1_a = $&margin_load1"
 let margin_follower2 = 1000 * (abs(@n.xdut.xfollower2.nsg13_hv_pmos[vds]) - abs(@n.xdut.xfollower2.nsg13_hv_pmos[vdss]))
 echo "margin_mv_follower2 = $&margin_follower2"
 let margin_source2 = 1000 * (abs(@n.xdut.xsource2.nsg13_hv_pmos[vds]) - abs(@n.xdut.xsource2.nsg13_hv_pmos[vdss]))
 echo "margin_mv_source2 = $&margin_source2"
-let margin_driver2 = 1000 * (abs(@n.xdut.xdriver2.nsg13_hv_nmos[vds]) - abs(@n.xdut.xdriver2.nsg13_hv_nmos[vdss]))
-echo "margin_mv_driver2 = $&margin_driver2"
-let margin_load2 = 1000 * (abs(@n.xdut.xload2.nsg13_hv_pmos[vds]) - abs(@n.xdut.xload2.nsg13_hv_pmos[vdss]))
-echo "margin_mv_load2 = $&margin_load2"
+let margin_driver2 = 1000 * (abs(@n.xdut.xdriver2_a.nsg13_hv_nmos[vds]) - abs(@n.xdut.xdriver2_a.nsg13_hv_nmos[vdss]))
+echo "margin_mv_driver2_a = $&margin_driver2"
+let margin_load2 = 1000 * (abs(@n.xdut.xload2_a.nsg13_hv_pmos[vds]) - abs(@n.xdut.xload2_a.nsg13_hv_pmos[vdss]))
+echo "margin_mv_load2_a = $&margin_load2"
 
 * GAIN
 ac lin 1 10 10

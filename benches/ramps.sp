@@ -18,7 +18,7 @@ vstim logi 0 pwl(0 0 0.3m 0 2.3m {sense} 2.9m {sense} 4.9m 0 5.4m 0)
 xchannel logi ack_logic rx_on rx_off vref von voff vddd vdd 0 channel iph={iph} iph_mean={iph}
 
 * RECEIVER AND RESET
-* The bench ORs its own ack pulses into aer_rx's ack: high for the first 50 us, so the pixel leaves
+* The bench adds its own ack pulses to aer_rx's ack: high for the first 50 us, so the pixel leaves
 * power-up in reset, and for 10 us before the second ramp, so each ramp starts from a reset.
 * The clock only reaches aer_rx. A sine has no breakpoints, and tmax = 0.2 us gives each half period
 * its own timepoints, so the bridge sees every edge without forcing the solver into tiny steps.
@@ -30,12 +30,14 @@ vforce force 0 pwl(0 {vddd} 50u {vddd} 50.01u 0 2.8m 0 2.80001m {vddd} 2.81m {vd
 .model to_logic adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=50n fall_delay=50n)
 .model to_level dac_bridge(out_low=0 out_high={vddd} t_rise=5n t_fall=5n)
 .model count_level dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)
-.model or_gate d_or(rise_delay=1n fall_delay=1n)
 .model receiver d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/aer_rx.vvp"]
-ain [clock reset_n rx_on rx_off force] [dclock dreset_n dreq_on_n dreq_off_n dforce] to_logic
+ain [clock reset_n rx_on rx_off] [dclock dreset_n dreq_on_n dreq_off_n] to_logic
 arx [dclock dreset_n dreq_on_n dreq_off_n] [dack on7 on6 on5 on4 on3 on2 on1 on0 off7 off6 off5 off4 off3 off2 off1 off0] receiver
-aor [dack dforce] dack_out or_gate
-aack [dack_out] [ack_drive] to_level
+aack [dack] [ack_receiver] to_level
+
+* The bench's own ack pulses join aer_rx's ack on the analog side. Event-driven nodes are low during
+* .op, so only an analog level can hold the pixel in reset there and give the floating node its DC path.
+bor ack_drive 0 v = max(v(ack_receiver), v(force))
 rack ack_drive ack_logic 1k
 
 * EVENT COUNTERS

@@ -17,6 +17,7 @@ startup: supply ramp with boost, adaptation and one pixel acknowledged through a
 .param ramp=100u
 .param boost_time=20m
 .param boost_end={ramp + boost_time}
+.param hold=1
 
 * SUPPLY, REFERENCES AND BOOST
 * Each source has a DC value for .op, which gives the final state with boost low, and a ramp for the
@@ -48,16 +49,16 @@ xbias_backend vb_diff vb_cmp vb_refr vdd 0 bias_backend
 xbias_adaptation vb_fb vdd 0 bias_adaptation
 
 * REQUEST LINES AND LOOP-BACK
-* While boost is on, and in .op, a bench transistor holds req_on_n low, so the loop-back keeps the pixel
-* in reset. Otherwise every 40 mV that the boosted loops move vo is an event, and these events stopped
-* the transient on timestep too small at ss_cold and ff_hot. In .op the reset also gives the floating
-* node a DC path. vadc1 and vadc2 do not depend on that state.
-vreset_hold reset_hold 0 dc {vdd} pwl(0 0 {ramp} {vdd} {boost_end} {vdd} {boost_end + 10u} 0)
-xreset_hold req_on_n reset_hold 0 0 sg13_hv_nmos w=1u l=0.45u
+* The periphery holds ack high while boost is on, and in .op, so the pixel stays in reset. Otherwise
+* every 40 mV that the boosted loops move vo is an event, and these events stopped the transient on
+* timestep too small at ss_cold and ff_hot. In .op the reset also gives the floating node a DC path.
+* vadc1 and vadc2 do not depend on that state.
+* hold=0 drops this duty, to show what happens without it (--at hold=0).
+vhold hold_n 0 dc {vdd*(1 - hold)} pwl(0 0 {ramp} {vdd*(1 - hold)} {boost_end} {vdd*(1 - hold)} {boost_end + 10u} {vdd})
 xpullup_master vb_pullup vdd 0 pmaster ib=0.5u w=0.5u l=4u
 xpullup_on req_on_n vb_pullup vdd req_pullup
 xpullup_off req_off_n vb_pullup vdd req_pullup
-xloopback req_on_n req_off_n ack vdd 0 loopback_ack
+xloopback req_on_n req_off_n hold_n ack vdd 0 loopback_ack
 
 .save v(vadc1) v(vadc2) v(req_on_n) v(req_off_n) v(vdd) v(ack) v(ramp_mark) v(boost_mark)
 
@@ -71,7 +72,10 @@ set final2 = $&op2
 echo "vadc1_op_v = $final1"
 echo "vadc2_op_v = $final2"
 
-* Only .op needs the smaller gmin, so the transient runs with the project's value.
+* Only .op needs the smaller gmin, so the transient runs with the project's value. The transient's own
+* operating point, with the supply at 0 V, may converge only by ngspice's transient fallback, which
+* signoff notes. That is harmless here, since every node starts with the supply near 0 V and the
+* final values come from the .op above.
 option gmin=1e-15
 tran 10u 100m 0 20u
 

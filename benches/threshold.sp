@@ -3,6 +3,7 @@ threshold: log contrast at the first ON and OFF request, each ramp from a reset
 .include benches/thresholds.spice
 
 .param iph=2n
+.param iph_mean=2n
 .param vddd=1.2
 
 vsupply vdd 0 {vdd}
@@ -15,7 +16,7 @@ xthresholds vref von voff 0 threshold_lines
 vstim logi 0 pwl(0 0 0.2m 0 1.4m 0.6 1.6m 0.6 2.8m 0 3.0m 0)
 vack ack_drive 0 pwl(0 {vddd} 50u {vddd} 50.1u 0 1.4m 0 1.4001m {vddd} 1.42m {vddd} 1.4201m 0)
 rack ack_drive ack_logic 1k
-xchannel logi ack_logic rx_on rx_off vref von voff vddd vdd 0 channel iph={iph} iph_mean={iph}
+xchannel logi ack_logic rx_on rx_off vref von voff vddd vdd 0 channel iph={iph} iph_mean={iph_mean}
 
 .save v(logi) v(half) v(xchannel.req_on_n) v(xchannel.req_off_n)
 

@@ -20,17 +20,16 @@ xreset vdiff rst float vss sg13_hv_nmos w=0.3u l=0.45u $ minimum area for the le
 * INPUT STAGE
 xm1 d1 float tail vss sg13_hv_nmos w=8u l=2u $ inverting input, weak inversion (gm/ID 24) at 30 nA, WL 16 for offset
 xm2 x vref tail vss sg13_hv_nmos w=8u l=2u $ matched to xm1
-xm3 d1 d1 vdd vdd sg13_hv_pmos w=0.6u l=8u $ mirror at gm/ID 13 for a small offset share, pole near 3 MHz
-xm4 x d1 vdd vdd sg13_hv_pmos w=0.6u l=8u $ matched to xm3
+xm3 d1 d1 vdd vdd sg13_hv_pmos w=0.3u l=4u $ mirror at gm/ID 13, a quarter of the gate area of 0.6u/8u puts its pole near 12 MHz
+xm4 x d1 vdd vdd sg13_hv_pmos w=0.3u l=4u $ matched to xm3
 xm5 tail vb_diff vss vss sg13_hv_nmos w=0.5u l=4u $ one 60 nA unit of the vb_diff master, gm/ID 14
 
 * OUTPUT STAGE
-xm6 vdiff x vdd vdd sg13_hv_pmos w=2u l=0.45u ng=2 $ gm/ID 20 at 180 nA puts the output pole above 3 MHz
-xm7 vdiff vb_diff vss vss sg13_hv_nmos w=1.5u l=4u ng=3 $ three vb_diff units, 180 nA
+xm6 vdiff x vdd vdd sg13_hv_pmos w=3u l=0.45u ng=2 $ gm/ID 20 at 240 nA, nearly seven times gm of xm1, which keeps the right-half-plane zero far above unity gain
+xm7 vdiff vb_diff vss vss sg13_hv_nmos w=2u l=4u ng=4 $ four vb_diff units, 240 nA
 
 * COMPENSATION
-* A triode PMOS stands in for the nulling resistor. An rppd of the same value would be over
-* 1000 squares, more area than the pixel has.
-xrz x vss zc vdd sg13_hv_pmos w=0.3u l=30u $ about 1.3 MOhm at tt, five times 1/gm of xm6, zero in the left half plane
-xcc vdiff zc cap_cmim w=7.2u l=7.2u $ 79 fF Miller capacitor, unity gain near 1.5 MHz at beta = 1
+* The Miller capacitor alone, without a nulling resistor. Its right-half-plane zero at gm6/Cc is
+* kept well above unity gain by the gm6/gm1 ratio, and the mirror pole by the short xm3 and xm4.
+xcc vdiff x cap_cmim w=9.6u l=9.6u $ about 140 fF, unity gain near 0.8 MHz at beta = 1, reset peaking below 0.3 dB
 .ends differencing

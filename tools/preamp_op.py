@@ -22,7 +22,7 @@ FIGURE = re.compile(r"^\s*([a-z][\w]*)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
 BRANCHES = [("sf1_na", "follower 1", 100.0), ("stage1_na", "stage 1", 280.0),
             ("sf2_na", "follower 2", 100.0), ("stage2_na", "stage 2", 280.0)]
 CURRENT_TOLERANCE = 0.30
-DEVICES = ["follower1", "sink1", "mirror", "driver1", "load1", "follower2", "source2", "driver2", "load2"]
+DEVICES = ["follower1", "sink1_a", "mirror", "driver1", "load1_a", "follower2", "source2", "driver2_a", "load2_a"]
 MARGIN_MV = 100.0
 MARGIN_CORNER = "ss_cold"
 GAIN_MIN = 7.0

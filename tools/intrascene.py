@@ -1,0 +1,135 @@
+#!/usr/bin/env python3
+"""Both thresholds of a pixel whose photocurrent differs from the mean that drives the adaptation cell."""
+
+import argparse
+import csv
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LOW, HIGH = 0.12, 0.32
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+
+# POINTS
+# With the mean at 2 nA the pixel reaches 20 pA to 20 nA for ratios 1/100 to 10; the two brightest
+# ratios take a mean of 200 pA, so the pixel stays within the specified photocurrents.
+SWEEPS = {
+    "2n": ["20p", "60p", "200p", "670p", "2n", "6n", "20n"],
+    "200p": ["6n", "20n"],
+}
+
+
+class SweepError(ValueError):
+    pass
+
+
+def amps(text):
+    """A SPICE current such as 670p, in amperes."""
+    try:
+        if text and text[-1] in UNITS:
+            return float(text[:-1]) * UNITS[text[-1]]
+        return float(text)
+    except ValueError:
+        raise SweepError(f"not a current: {text!r}") from None
+
+
+def read_values(text):
+    """Thresholds from signoff's values.csv: {(corner, iph, iph_mean): {row: value}}."""
+    lines = text.splitlines()
+    if not lines or lines[0].split(",")[:3] != ["row", "where", "value"]:
+        raise SweepError("values.csv has no header row,where,value")
+    points = {}
+    for record in csv.DictReader(lines):
+        if record["row"] not in ("threshold_on", "threshold_off"):
+            continue
+        words = record["where"].split()
+        settings = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        if not words or "iph" not in settings or "iph_mean" not in settings:
+            raise SweepError(f"no corner, iph and iph_mean in {record['where']!r}")
+        try:
+            value = float(record["value"])
+        except ValueError:
+            raise SweepError(f"not a number: {record['value']!r}") from None
+        key = (words[0], amps(settings["iph"]), amps(settings["iph_mean"]))
+        points.setdefault(key, {})[record["row"]] = value
+    return points
+
+
+def in_range(on, off):
+    return on is not None and off is not None and LOW <= on <= HIGH and LOW <= off <= HIGH
+
+
+def span(rows):
+    """The widest run of ratios around 1 in which both thresholds lie within range, or None."""
+    rows = sorted(rows)
+    good = [in_range(on, off) for _, on, off in rows]
+    centre = min(range(len(rows)), key=lambda index: abs(rows[index][0] - 1))
+    if not good[centre]:
+        return None
+    low = high = centre
+    while low > 0 and good[low - 1]:
+        low -= 1
+    while high < len(rows) - 1 and good[high + 1]:
+        high += 1
+    return rows[low][0], rows[high][0]
+
+
+def table(points, corners):
+    lines = ["| corner | mean | pixel | ratio | theta_on | theta_off | both within 0.12 to 0.32 |",
+             "|---|---|---|---|---|---|---|"]
+    spans = {}
+    for corner in corners:
+        rows = []
+        for mean_text, pixels in SWEEPS.items():
+            for pixel_text in pixels:
+                found = points.get((corner, amps(pixel_text), amps(mean_text)), {})
+                on, off = found.get("threshold_on"), found.get("threshold_off")
+                ratio = amps(pixel_text) / amps(mean_text)
+                shown = [f"{value:.3f}" if value is not None else "no event (run void)" for value in (on, off)]
+                lines.append(f"| {corner} | {mean_text}A | {pixel_text}A | {ratio:.3g} | {shown[0]} | {shown[1]} | "
+                             f"{'yes' if in_range(on, off) else 'no'} |")
+                rows.append((ratio, on, off))
+        spans[corner] = span(rows)
+    return lines, spans
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corners", default="tt,ss_hot")
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--out", default="runs/intrascene.md")
+    args = parser.parse_args(argv)
+    corners = args.corners.split(",")
+
+    points = {}
+    for mean_text, pixels in SWEEPS.items():
+        folder = ROOT / f"build/signoff/intrascene_{mean_text}"
+        command = ["signoff", "sim", "signoff/davpixel.toml", "threshold", "--corner", args.corners,
+                   "--at", "iph=" + ",".join(pixels), "--at", f"iph_mean={mean_text}", "--samples", "0",
+                   "-j", str(args.jobs), "--out", str(folder)]
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        print(done.stdout, end="")
+        values = folder / "spec/values.csv"
+        if done.returncode != 0 or not values.is_file():
+            print(done.stderr, end="", file=sys.stderr)
+            sys.exit(f"intrascene: signoff sim failed ({done.returncode}) for the mean {mean_text}A")
+        points.update(read_values(values.read_text()))
+
+    lines, spans = table(points, corners)
+    summary = []
+    for corner, found in spans.items():
+        if found is None:
+            summary.append(f"- {corner}: both thresholds leave 0.12 to 0.32 even at a ratio of 1.")
+        else:
+            summary.append(f"- {corner}: both thresholds stay within 0.12 to 0.32 from a ratio of {found[0]:.3g} "
+                           f"to {found[1]:.3g} of the points run.")
+    text = ["# Thresholds against the pixel-to-mean photocurrent ratio", "",
+            "Schematic, made by `make intrascene` (tools/intrascene.py, signoff sim of the threshold bench).", "",
+            *lines, "", *summary, ""]
+    Path(ROOT / args.out).write_text("\n".join(text))
+    print("\n".join(summary))
+
+
+if __name__ == "__main__":
+    main()
