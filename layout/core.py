@@ -78,6 +78,7 @@ def wire(cell, level, points, width=None):
     for (x0, y0), (x1, y1) in zip(points, points[1:]):
         if x0 != x1 and y0 != y1:
             raise LayoutError(f"wire on metal {level} from {(x0, y0)} to {(x1, y1)} is not Manhattan")
+        (x0, x1), (y0, y1) = sorted((x0, x1)), sorted((y0, y1))
         half = width / 2
         rect(cell, METAL[level], x0 - half, y0 - half, x1 + half, y1 + half)
 
