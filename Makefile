@@ -14,12 +14,16 @@ build/rtl/aer_rx.vvp: rtl/aer_rx.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
+# LAYOUT
+layout:
+	$(PYTHON) layout/core.py --out build/gds --plot doc/core_layout.png
+
 # SIZING TABLES
 tables:
 	$(PYTHON) tools/gmid_sweep.py --out tools/tables --jobs $(JOBS)
 
 # MAIN JOB
-run: rtl
+run: rtl layout
 	$(PYTHON) tools/run_pixel.py --corner tt --plot doc/ramps_tt.png
 
 preamp-op:
@@ -30,17 +34,17 @@ preamp-op:
 record = { printf '%s\n\n%s\n\n' "$(1)" "Made by \`make $@\` on $$(date -u +%Y-%m-%d)."; cat $(2)/spec/table.md; \
 	printf '\n%s\n\n```\n' "Every value:"; cat $(2)/spec/values.csv; printf '```\n'; } > $(3)
 
-threshold-cold: rtl
+threshold-cold: rtl layout
 	$(SIGNOFF) sim signoff/davpixel.toml threshold --corner ss_cold --samples 30 -j $(JOBS) --out build/signoff/threshold_cold
 	$(call record,# Threshold over 30 mismatch samples at ss_cold,build/signoff/threshold_cold,runs/threshold_cold.md)
 
 CROSSED_BENCHES := photoreceptor_loop differencing_loop adaptation_loop gain latency
 
-crossed: rtl
+crossed: rtl layout
 	$(SIGNOFF) sim runs/crossed.toml $(CROSSED_BENCHES) -j $(JOBS) --out build/signoff/crossed_sweep
 	$(call record,# Block benches at the crossed corners,build/signoff/crossed_sweep,runs/crossed.md)
 
-intrascene: rtl
+intrascene: rtl layout
 	$(PYTHON) tools/intrascene.py --corners tt,ss_hot --jobs $(JOBS) --out runs/intrascene.md
 
 noise-shares:
@@ -56,7 +60,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
