@@ -36,69 +36,79 @@ echo "vadc2_v = $&vadc2_v"
 echo "error1_mv = $&error1_mv"
 echo "error2_mv = $&error2_mv"
 
-* LOOP 1
-ac dec 20 1e-4 1e3
-let response1 = db(v(xadaptation.vo1))
-let flat1 = response1[0]
-let edge1 = flat1 - 3.0103
-meas ac corner1_hz when response1 = edge1 fall=1
-meas ac top1 max response1
-let peaking1_db = top1 - flat1
-* Variables outlive the plot, which the next analysis replaces.
-set corner1 = $&corner1_hz
-set peaking1 = $&peaking1_db
-let k1_curve = mag(v(xadaptation.vo1) / v(vadc1))
-let buffer1_curve = mag(v(vadc1) / v(xadaptation.hold1))
-meas ac k1 find k1_curve at=10
-meas ac buffer1 find buffer1_curve at=10
-set k1 = $&k1
-set buffer1 = $&buffer1
+* A loop whose replica output is far from its reference at .op (a rail, or a reversed amplifier) has
+* no corner to measure, so both figures are set to fail and the .ac is skipped.
+let settled = (abs(error1_mv) lt 50) * (abs(error2_mv) lt 50)
+if settled eq 0
+  echo "a loop did not settle at .op, so its corner and peaking are void"
+  echo "corner_hz = 1e3"
+  echo "peaking_db = 1e3"
+else
 
-* LOOP 2
-alter vstep1 ac = 0
-alter vstep2 ac = 1
-ac dec 20 1e-4 1e3
-let response2 = db(v(xadaptation.vo))
-let flat2 = response2[0]
-let edge2 = flat2 - 3.0103
-meas ac corner2_hz when response2 = edge2 fall=1
-meas ac top2 max response2
-let peaking2_db = top2 - flat2
-let k2_curve = mag(v(xadaptation.vo) / v(vadc2))
-let buffer2_curve = mag(v(vadc2) / v(xadaptation.hold2))
-let k2_sense_curve = mag(v(xadaptation.sense2) / v(vadc2))
-meas ac k2 find k2_curve at=10
-meas ac k2_sense find k2_sense_curve at=10
-meas ac buffer2 find buffer2_curve at=10
+  * LOOP 1
+  ac dec 20 1e-4 1e3
+  let response1 = db(v(xadaptation.vo1))
+  let flat1 = response1[0]
+  let edge1 = flat1 - 3.0103
+  meas ac corner1_hz when response1 = edge1 fall=1
+  meas ac top1 max response1
+  let peaking1_db = top1 - flat1
+  * Variables outlive the plot, which the next analysis replaces.
+  set corner1 = $&corner1_hz
+  set peaking1 = $&peaking1_db
+  let k1_curve = mag(v(xadaptation.vo1) / v(vadc1))
+  let buffer1_curve = mag(v(vadc1) / v(xadaptation.hold1))
+  meas ac k1 find k1_curve at=10
+  meas ac buffer1 find buffer1_curve at=10
+  set k1 = $&k1
+  set buffer1 = $&buffer1
 
-* WORSE OF THE TWO
-let corner1_hz = $corner1
-let peaking1_db = $peaking1
-let k1 = $k1
-let buffer1 = $buffer1
-let corner_hz = corner1_hz
-if corner2_hz gt corner1_hz
-  let corner_hz = corner2_hz
+  * LOOP 2
+  alter vstep1 ac = 0
+  alter vstep2 ac = 1
+  ac dec 20 1e-4 1e3
+  let response2 = db(v(xadaptation.vo))
+  let flat2 = response2[0]
+  let edge2 = flat2 - 3.0103
+  meas ac corner2_hz when response2 = edge2 fall=1
+  meas ac top2 max response2
+  let peaking2_db = top2 - flat2
+  let k2_curve = mag(v(xadaptation.vo) / v(vadc2))
+  let buffer2_curve = mag(v(vadc2) / v(xadaptation.hold2))
+  let k2_sense_curve = mag(v(xadaptation.sense2) / v(vadc2))
+  meas ac k2 find k2_curve at=10
+  meas ac k2_sense find k2_sense_curve at=10
+  meas ac buffer2 find buffer2_curve at=10
+
+  * WORSE OF THE TWO
+  let corner1_hz = $corner1
+  let peaking1_db = $peaking1
+  let k1 = $k1
+  let buffer1 = $buffer1
+  let corner_hz = corner1_hz
+  if corner2_hz gt corner1_hz
+    let corner_hz = corner2_hz
+  end
+  let peaking_db = peaking1_db
+  if peaking2_db gt peaking1_db
+    let peaking_db = peaking2_db
+  end
+  * The largest response is never below the first point, so a tiny negative value is interpolation in
+  * meas; the peaking is then zero.
+  if peaking_db lt 0
+    let peaking_db = 0
+  end
+  echo "corner1_hz = $&corner1_hz"
+  echo "corner2_hz = $&corner2_hz"
+  echo "peaking1_db = $&peaking1_db"
+  echo "peaking2_db = $&peaking2_db"
+  echo "k1 = $&k1"
+  echo "k2 = $&k2"
+  echo "k2_sensed = $&k2_sense"
+  echo "buffer1_gain = $&buffer1"
+  echo "buffer2_gain = $&buffer2"
+  echo "corner_hz = $&corner_hz"
+  echo "peaking_db = $&peaking_db"
 end
-let peaking_db = peaking1_db
-if peaking2_db gt peaking1_db
-  let peaking_db = peaking2_db
-end
-* The largest response is never below the first point, so a tiny negative value is interpolation in
-* meas; the peaking is then zero.
-if peaking_db lt 0
-  let peaking_db = 0
-end
-echo "corner1_hz = $&corner1_hz"
-echo "corner2_hz = $&corner2_hz"
-echo "peaking1_db = $&peaking1_db"
-echo "peaking2_db = $&peaking2_db"
-echo "k1 = $&k1"
-echo "k2 = $&k2"
-echo "k2_sensed = $&k2_sense"
-echo "buffer1_gain = $&buffer1"
-echo "buffer2_gain = $&buffer2"
-echo "corner_hz = $&corner_hz"
-echo "peaking_db = $&peaking_db"
 .endc
 .end
