@@ -1,3 +1,5 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
@@ -31,17 +33,17 @@ preamp-op:
 
 # LONG RUNS OUTSIDE CI
 # Each records its table under runs/, failures included, with the command that made it.
-record = { printf '%s\n\n%s\n\n' "$(1)" "Made by \`make $@\` on $$(date -u +%Y-%m-%d)."; cat $(2)/spec/table.md; \
-	printf '\n%s\n\n```\n' "Every value:"; cat $(2)/spec/values.csv; printf '```\n'; } > $(3)
+record = { printf '%s\n\n%s\n\n' "$(1)" "Made by \`make $@\` on $$(date -u +%Y-%m-%d). signoff sim says: $$(tail -n 1 $(2).log)"; \
+	cat $(2)/spec/table.md; printf '\n%s\n\n```\n' "Every value:"; cat $(2)/spec/values.csv; printf '```\n'; } > $(3)
 
 threshold-cold: rtl layout
-	$(SIGNOFF) sim signoff/davpixel.toml threshold --corner ss_cold --samples 30 -j $(JOBS) --out build/signoff/threshold_cold
+	$(SIGNOFF) sim signoff/davpixel.toml threshold --corner ss_cold --samples 30 -j $(JOBS) --out build/signoff/threshold_cold | tee build/signoff/threshold_cold.log
 	$(call record,# Threshold over 30 mismatch samples at ss_cold,build/signoff/threshold_cold,runs/threshold_cold.md)
 
-CROSSED_BENCHES := photoreceptor_loop differencing_loop adaptation_loop gain latency
+CROSSED_BENCHES := photoreceptor_loop preamp_alone differencing_loop comparator_alone handshake_alone adaptation_loop gain latency
 
 crossed: rtl layout
-	$(SIGNOFF) sim runs/crossed.toml $(CROSSED_BENCHES) -j $(JOBS) --out build/signoff/crossed_sweep
+	$(SIGNOFF) sim runs/crossed.toml $(CROSSED_BENCHES) -j $(JOBS) --out build/signoff/crossed_sweep | tee build/signoff/crossed_sweep.log
 	$(call record,# Block benches at the crossed corners,build/signoff/crossed_sweep,runs/crossed.md)
 
 intrascene: rtl layout

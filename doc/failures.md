@@ -21,8 +21,18 @@ Each entry gives what failed, its cause and its fix. Attempts at a limit that is
 - The hold-state .op failed and fell back to a transient op (vdiff near 0 V, offset -1500 mV). The 55 mOhm series resistor of the cap_cmim model sat on the high-impedance floating and Miller nodes beside a path of about 1e-14 S. The capacitors now have MINUS on those nodes.
 - A diode-connected copy of the reset switch could not hold both anchor rows at 70 C. The floating node leaks 1.4 to 1.7 fA through the switch junction, and the copy's own drain leaks as much as the sub-fA current that a 0.3 Hz corner needs, so there was no DC solution. The anchor is now a replica of the switch whose gate a bench servo sets for a 35 mV drop, inside the window (28 to 50 mV, 0.11 to 0.3 Hz) where both rows hold at ss_hot.
 - The phase margin at ff_hot was 47 to 53 degrees with a 60 fF Miller capacitor and a 20 um triode resistor after the mirror was enlarged. A 30 um resistor (about 1.3 MOhm) and 79 fF give 64 degrees.
+- Without the triode nulling resistor, which made the amplifier eight transistors, the reset peaking was 3.6 to 4.0 dB at every corner with the same 79 fF. The right-half-plane zero sat only about five times above unity gain and the 0.6u/8u mirror put a pole near 3 MHz. A 0.3u/4u mirror (same W/L, a quarter of the gate area, pole near 12 MHz), a 3u output PMOS at 240 nA (gm six to seven times that of the input device) and a 140 fF Miller capacitor give 0.17 to 0.26 dB on the schematic. The amplifier now has seven transistors.
 - The differencing amplifier's offset sigma was 7.0 mV with a 4u/2u pair and a 0.3u/4u mirror, over its share of the threshold budget. An 8u/2u pair and a 0.6u/8u mirror give 4.6 mV.
 - The reset switch injects about 13 mV at vdiff, against the 0.004 in log contrast (about 7 mV) that the threshold budget of the architecture document (section Budgets) gives it. It is the same in every pixel (0.22 mV spread over 12 seeds), so it moves both thresholds by about 0.008 in log contrast and hardly adds to their sigma. Not fixed: a dummy switch would need an inverted rst, which is not a port of the differencing cell.
+
+## Layout
+
+- The first gate contact of the layout toolkit sat 0.34 um beyond the Activ edge, which leaves its GatPoly pad 10 nm short of the gate's end cap, so LVS saw the gate open. Every leaf closes the gap with a GatPoly bridge or places the contact 0.30 um out.
+- The toolkit's wire() shrank a segment drawn right to left or top to bottom by half a width at each end instead of extending it, which opened the comparator's output as soon as a via pad stopped covering the gap. Each segment's ends are now sorted first. The five leaves were signed off again after the fix.
+- DRC faults met while drawing the leaves: an ntap1 too close to its NWell edge inside thick oxide (NW.e1, fixed by 0.62 um of NWell around it), nBuLay slivers under 1 um where the deck's generated buried layer half overlapped the ntap1's own (NBL.a, fixed by one nBuLay box), thick oxide short of the taps (TGO.a), a pSD gap between neighbours (pSD.b), via-stack pads under the minimum area (M2.d to M4.d), and notches between pads and rails (M1.b).
+- LVS faults met: tail shorted to vss through a second ptap's Metal1 under the tail wire in the differencing leaf, and the photoreceptor load's gate split from vph by a contact placed beyond the end of the turned device's poly.
+- The assembled core first failed DRC on 5 nm off-grid vias, because pin centres read from the leaves are not on the grid, and on isolated Metal3 pads in Metal2-to-Metal4 stacks (M3.d). The core's own vias are now snapped to the grid, and the inner pads of a stack are 0.4 um square.
+- Series segments for the long devices (the photoreceptor load, the preamplifier's sink, load 1, driver 2 and load 2) renamed those devices, so benches that probed them by name stopped with an ngspice error. Device names also do not survive extraction. The clamp gain is now measured from pd to vph with pd driven, the preamplifier operating point reads the drain-side segment, and the noise of each device comes from a deck of its own on the schematic.
 
 ## Adaptation cell
 
@@ -38,6 +48,9 @@ Each entry gives what failed, its cause and its fix. Attempts at a limit that is
 - In the whole channel, the .op of the adaptation loops still failed for some mismatch samples (sample 8 of the threshold run) and fell back to a transient op, whose vadc lines then drift for seconds, so no event came in the measuring window. A .nodeset in the adaptation cell, tracking vdd, now starts Newton near the typical solution.
 
 ## Benches
+
+- At the crossed corners ss and sf, 3.6 V, 0 C, the hold-state .op of differencing_loop fell back to a transient op that left vdiff at the rail (offset 2087 and 2092 mV). At 0 C the anchored reset switch conducts about 2e-15 S, as little as the gmin of 1e-15 S at which .op's gmin stepping ends, so that last step landed far from the solution. Three attempts: a .nodeset on vdiff mended sf but not ss; a fixed anchor current of 0.3 or 3 fA through the replica converged everywhere but raised the high-pass corner to 0.35 and 1.2 Hz, over the 0.3 Hz row; and the bench's own gmin of 1e-18 S for .op converged at all eight crossings and all four locked corners with offsets of 33 to 40 mV and corners of 0.011 to 0.22 Hz. The last one is kept.
+- With ack held low in .op (the start-up bench run with --at hold=0 at ss_cold), the floating node has no DC path. The .op converged only to a state with vadc1 at 0 V, so the settling row read 1000 ms and failed, although the transient itself ended with vadc1 and vadc2 at 1.8228 and 0.9585 V and no request held. The periphery therefore keeps ack high while boost is on, and the start-up bench drives that hold through ack.
 
 - The gain bench asked for reltol = 1e-5, and with it the .op of the adaptation loops fails and falls back to a transient op; vo then drifted by 700 mV and the gain read -892 V/V. The bench runs at reltol = 1e-4: steps of 0.05 and 0.1 e-folds give 65.19 and 65.08 V/V. It now voids its gain when vo drifts by more than 2 mV.
 - The ramps bench with an analog 1 MHz clock into aer_rx took about 9 minutes a run, because every clock edge is a breakpoint with steep edges. A d_osc clock made it fast but d_cosim reported time reversals, because a rejected analog step can fall behind a clock event that Icarus has already run. The clock is now a sine (no breakpoints) with a 0.2 us step limit, and every bridge into aer_rx has a 50 ns delay, so an event reaches Icarus only after the step that saw it is accepted: 4 minutes a run, with no reversal.
