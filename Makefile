@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl tables layout run test pytest signoff preamp-op threshold-cold crossed intrascene noise-shares clean
+.PHONY: all rtl tables layout run test pytest signoff preamp-op threshold-cold crossed schematic intrascene noise-shares clean
 
 all: rtl
 
@@ -45,6 +45,13 @@ CROSSED_BENCHES := photoreceptor_loop preamp_alone differencing_loop comparator_
 crossed: rtl layout
 	$(SIGNOFF) sim runs/crossed.toml $(CROSSED_BENCHES) -j $(JOBS) --out build/signoff/crossed_sweep | tee build/signoff/crossed_sweep.log
 	$(call record,# Block benches at the crossed corners,build/signoff/crossed_sweep,runs/crossed.md)
+
+ROW_BENCHES := ramps gain threshold agreement latency noise supply photoreceptor_loop differencing_loop \
+	adaptation_loop startup vph_sweep reset_kick
+
+schematic: rtl
+	$(SIGNOFF) sim signoff/davpixel.toml $(ROW_BENCHES) --schematic -j $(JOBS) --out build/signoff/schematic | tee build/signoff/schematic.log
+	$(call record,# Every row of the channel on the schematics,build/signoff/schematic,runs/schematic.md)
 
 intrascene: rtl layout
 	$(PYTHON) tools/intrascene.py --corners tt,ss_hot --jobs $(JOBS) --out runs/intrascene.md

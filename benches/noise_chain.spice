@@ -43,8 +43,9 @@ xcmp_on von vdiff on vb_cmp vdd 0 comparator
 xcmp_off vdiff voff off vb_cmp vdd 0 comparator
 
 * WIRE LOADS
+* The leaves come extracted, so only the core's own wires between them are estimated here, from their
+* lengths in the drawn core at about 0.1 fF/um. pd gets the photodiode's own connection.
 cw_pd pd 0 0.5f
 cw_vph vph 0 1f
-cw_vo1 vo1 0 1f
-cw_vo vo 0 3f
-cw_vdiff vdiff 0 2f
+cw_vo vo 0 2f
+cw_vdiff vdiff 0 5f

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture (davpixel-frontend architecture) was reviewed before any design work, and the cases below were worked by hand against it; R2 marks the cases of a second reading.
+The architecture (davpixel-frontend architecture) was reviewed before any design work, and the cases below were worked by hand against it; R2 marks the cases of a second reading, and R3 those of the review of the first landed circuit.
 Each row names the test or run that now covers the case and what that run gave. Figures name their
 run and say whether they come from the schematic, the extracted layout or the model.
 
@@ -71,7 +71,7 @@ run and say whether they come from the schematic, the extracted layout or the mo
      - serious
      - The assembled core gets its own analog configuration with DRC, LVS and flat extraction with
        coupling, and the gain, threshold and latency rows run on it.
-     - not built yet: the layout does not exist. The rule stands in the open items as core-assembly.
+     - signoff/pixel.toml: zero DRC errors, LVS match, flat extraction and the core's gain at 2 nA. In signoff/davpixel.toml the pixel is listed with its layout, so every bench that instantiates it (ramps, gain, threshold, agreement, latency, supply, start-up, reset_kick) simulates the flat extraction. The sign-off run of 2026-12-20 on it: gain 62.4 to 65.4 V/V, thresholds 0.176 to 0.235, latency 2.39 to 2.77 us. The extracted coupling onto the floating node is 0.019 fF from rst, 0.49 fF from vdiff and 3.0 fF from vo.
    * - R2-3
      - The vadc lines carry the preamp stage current, but sub-picoampere feedback amplifiers would
        drive them directly, so the loops could not hold them.
@@ -79,3 +79,56 @@ run and say whether they come from the schematic, the extracted layout or the mo
      - A transistor buffer after each integrator drives its vadc line, and the pixel's share of the
        vadc1 current counts in the idle supply row.
      - the adaptation cell drives each vadc line through a transistor buffer (a PMOS pass device after an NMOS-pair stage, 300 to 650 ohm at 1 kHz), costing the pixel 0.2% of preamp gain at 1 kHz. The supply bench adds the pixel's vadc1 current (0.28 uA) to its vdd pin current.
+   * - R3-1
+     - Every ramps run started from ngspice's transient-op fallback, because the forced ack reached
+       the pixel only through an event-driven OR that is low during .op, so the floating node had
+       no DC path.
+     - serious
+     - The bench's own ack pulses join aer_rx's ack on the analog side (a behavioural maximum of
+       the two levels), so ack is high through .op. The start-up bench keeps its fallback at t = 0,
+       where vdd is 0 V, and says why it is harmless.
+     - sign-off run of 2026-12-20 (extracted core): no fallback note for ramps at any corner or photocurrent; the only note left is the start-up bench's. Ramps give 4 to 6 events each way with none wrong at every corner.
+   * - R3-2
+     - The floating node is on the Metal5 bottom plates, so any wire under the array couples onto
+       it. At ff_hot 1 fF from rst moves vdiff by 180 mV, and the OFF threshold leaves its range
+       at about 0.5 fF.
+     - serious
+     - The inner 3 x 3 units share one Metal5 plate (the floating node), a grounded Metal4 plane
+       lies under the whole array, and only the floating node's own stack to the switch and the
+       input device passes through a hole in it. The dummy ring has a Metal5 ring of its own, tied
+       to vss, so it adds nothing to the floating node.
+     - extracted core: 0.019 fF from rst to the floating node, 0.49 fF from vdiff (beside C2) and 3.0 fF from vo (beside C1). Thresholds on the extracted core 0.180 to 0.235 (ON) and 0.176 to 0.229 (OFF) at the four corners, sign-off run of 2026-12-20.
+   * - R3-3
+     - Charge that rst, refr or ack couple onto pd at 20 pA decays over about 35 us and is stored
+       by the reset, so about 0.07 fF from rst to pd makes every reset trigger the next event.
+     - serious
+     - pd stays inside the photoreceptor, at the core's edge away from the handshake. rst leaves
+       the handshake on the far side and climbs the left edge of the core.
+     - reset_kick bench (own rows, every corner, extracted core): largest excursion 0.0020 to 0.0029 in log contrast against 0.05, no request. The extraction gives no capacitance from rst to pd and 0.013 fF from vdiff, whose route passes above the photoreceptor. The planted layout fault rst_beside_pd (rst routed along pd, DRC and LVS clean) gives 0.18 and one request at tt, and the fault check catches it at every corner.
+   * - R3-4
+     - A pixel far from the mean photocurrent loses preamplifier gain: at 20 pA under a 2 nA mean
+       the ramps gave no event, and 20 nA under a 0.2 nA mean gave 26 V/V.
+     - major
+     - None in the circuit yet (the source paper's global adaptation is the remedy). The range is
+       recorded and stated.
+     - make intrascene (runs/intrascene.md, extracted core): both thresholds against the pixel-to-mean ratio from 1/100 to 100 at tt and ss_hot; the README states the range over which both stay within 0.12 to 0.32.
+   * - R3-5
+     - The start-up bench held the pixel in reset through a bench transistor on req_on_n, a duty
+       that the pixel's ports did not state.
+     - minor
+     - The periphery's duty is stated in the port table (ack held high while boost is on). The
+       bench drives it through ack, as a third input of its loop-back gate.
+     - startup bench, extracted core: settling 3.2 to 5.1 ms at the four corners, no request held. One run at ss_cold without the hold is described under design failures.
+   * - R3-6
+     - The differencing amplifier had an eighth transistor, the triode nulling resistor.
+     - minor
+     - Dropped. A shorter mirror, a stronger output device and a 140 fF Miller capacitor meet
+       both peaking rows with the seven transistors alone.
+     - differencing_reset_peaking 0.51 to 0.73 dB on the extracted differencing leaf (0.17 to 0.26 dB on the schematic), hold peaking under 0.001 dB, at every corner.
+   * - R3-7
+     - signoff/pending said that the 30-seed threshold run at ss_cold was not made, while the
+       README quoted a figure from it.
+     - minor
+     - The run is made and recorded, and the open item is gone.
+     - make threshold-cold (runs/threshold_cold.md, extracted core): sigma 0.0074 (ON) and 0.0067 (OFF) over 30 seeds at ss_cold.
+
