@@ -1,9 +1,3 @@
-.include photoreceptor.spice
-.include preamp.spice
-.include differencing.spice
-.include comparator.spice
-.include handshake.spice
-
 .subckt pixel pd vg_pr vb_pr vadc1 vadc2 vb_sf vref von voff vb_diff vb_cmp vb_refr ack req_on_n req_off_n vdd vss
 xphoto pd vph vg_pr vb_pr vdd vss photoreceptor
 xpreamp vph vo1 vo vadc1 vadc2 vb_sf vdd vss preamp

@@ -7,8 +7,8 @@ two comparators raise an ON or OFF request when the change since the last reset 
 threshold. The periphery acknowledges each request, which resets the differencing stage and starts
 a refractory delay. A bias-adaptation cell holds the preamplifier's operating point against the
 mean photocurrent. The design concern is low noise at low light. Every circuit is hand-written
-SPICE on the kit's sg13_hv MOS, cap_cmim and rppd devices, and the event receiver is synthesisable
-SystemVerilog.
+SPICE on the kit's sg13_hv MOS and cap_cmim devices, the core (blocks 1 to 4 with their capacitors)
+is drawn by one gdstk script, and the event receiver is synthesisable SystemVerilog.
 
 ```
             vg_pr vb_pr   vadc1 vadc2           vref   von voff      vb_refr   ack
@@ -26,72 +26,144 @@ SystemVerilog.
 
 ## Results
 
-Every figure below comes from the transistor-level schematics with estimated wire loads. Nothing is
-drawn or extracted yet, and the Python model does not exist yet. The figures are those of the
-sign-off run that `make test` made in a fresh clone on 2026-12-20 (SIGNOFF OPEN, about 11 minutes
-on 8 cores), and the tt column comes from the same run's typical points. Figures marked
-"outside CI" come from `signoff sim signoff/davpixel.toml BENCH --corner CORNER` runs of the same
-circuits. The open items are listed in `signoff/pending`.
+The figures come from the sign-off run of 2026-12-20 (`signoff run signoff/davpixel.toml`, SIGNOFF
+OPEN, about 14 minutes on 6 cores) and from `signoff run signoff/pixel.toml` of the same day. Every
+bench that instantiates the pixel simulated the flat extraction of the drawn core, with the
+coupling between its leaves, and the benches that chain leaves simulated the extracted leaves. The
+adaptation cell (block 5, shared by the array and not drawn) and the request receivers of the
+periphery stay schematics, which is why signoff marks most rows "met on the schematic". The
+schematic column comes from `make schematic` (runs/schematic.md) on the same circuits. The Python
+model does not exist yet. The open items are listed in `signoff/pending`.
 
-| row | limit | tt | worst | corners |
+| row | limit | tt, extracted | worst, extracted | worst, schematic |
 |---|---|---|---|---|
-| gain_2n, vph to vdiff at 2 nA | at least 50 V/V | 65.2 | 64.1 (ss_cold) | all four |
-| threshold_on | 0.12 to 0.32 | 0.207 | 0.180 (ff_hot), 0.231 (ss_cold) | all four |
-| threshold_off | 0.12 to 0.32 | 0.197 | 0.171 (ff_hot), 0.220 (ss_cold) | all four |
-| threshold_sigma_on, 30 seeds | at most 0.03 | 0.0059 | 0.0063 at ss_cold, outside CI | tt |
-| threshold_sigma_off, 30 seeds | at most 0.03 | 0.0061 | 0.0065 at ss_cold, outside CI | tt |
-| latency_1n, +0.5 step at 1 nA | at most 20 us | 1.75 us | 1.93 us (ss_hot) | all four |
-| noise_200p at 200 pA and 70 C, an estimate from .noise | at most 0.04 rms | 0.0147 | 0.0149 (ff_hot) | tt, ss_hot, ff_hot |
-| idle_current at 20 nA and 3.3 V | at most 2.5 uA | 1.32 uA | | tt |
-| noise_200p_stretch | at most 0.025 rms (stretch) | 0.0147 | 0.0149 (ff_hot) | tt, ss_hot, ff_hot |
-| latency_10n_stretch | at most 5 us (stretch) | 1.32 us | 1.44 us (ss_cold) | all four |
-| ramp_on, ramp_off at 20 pA, 2 nA and 20 nA | 3 to 9 events | 4 to 5 | 4 to 6 | all four |
-| ramp_wrong | none | 0 | 0 | all four |
-| threshold_slope_on, threshold_slope_off | 0.9 to 1.1 | 1.013, 1.036 | | tt |
-| photoreceptor_peaking at 20 pA to 20 nA | at most 1 dB | 0.12 dB | 0.26 dB (ss_cold, 20 nA) | all four |
-| differencing_reset_peaking | at most 1 dB | 0.02 dB | 0.42 dB (ff_hot) | all four |
-| differencing_hold_peaking | at most 1 dB | 0.0001 dB | 0.0002 dB (ss_hot) | all four |
-| adaptation_corner | at most 0.1 Hz | 0.045 Hz | 0.059 Hz (ff_hot) | all four |
-| adaptation_peaking | at most 1 dB | 0 dB | 0 dB | all four |
-| startup_settle | at most 100 ms | 4.5 ms | 5.1 ms (ff_hot) | all four |
-| startup_stuck | none | 0 | 0 | all four |
+| gain_2n, vph to vdiff at 2 nA | at least 50 V/V | 64.2 | 62.4 (ss_cold) | 62.7 (ss_cold) |
+| core_gain_2n, own configuration of the core | at least 50 V/V | 64.2 | 62.4 (ss_cold) | |
+| threshold_on | 0.12 to 0.32 | 0.209 | 0.180 (ff_hot), 0.235 (ss_cold) | 0.181, 0.237 |
+| threshold_off | 0.12 to 0.32 | 0.203 | 0.176 (ff_hot), 0.229 (ss_cold) | 0.173, 0.224 |
+| threshold_sigma_on, 30 seeds at tt | at most 0.03 | 0.0068 | | 0.0054 |
+| threshold_sigma_off, 30 seeds at tt | at most 0.03 | 0.0062 | | 0.0054 |
+| latency_1n, +0.5 step at 1 nA | at most 20 us | 2.50 us | 2.77 us (ss_hot) | 2.56 us (ss_hot) |
+| noise_200p at 200 pA and 70 C, an estimate from .noise | at most 0.04 rms | 0.0134 | 0.0135 (ff_hot) | 0.0138 (ff_hot) |
+| idle_current at 20 nA and 3.3 V | at most 2.5 uA | 1.43 uA | | 1.43 uA |
+| noise_200p_stretch | at most 0.025 rms (stretch) | 0.0134 | 0.0135 (ff_hot) | |
+| latency_10n_stretch | at most 5 us (stretch) | 2.08 us | 2.31 us (ss_cold) | 2.11 us (ss_cold) |
+| ramp_on, ramp_off at 20 pA, 2 nA and 20 nA | 3 to 9 events | 4 to 5 | 4 to 6 | 4 to 6 |
+| ramp_wrong | none | 0 | 0 | 0 |
+| threshold_slope_on, threshold_slope_off | 0.9 to 1.1 | 1.014, 1.034 | | 1.000, 1.027 (tt) |
+| photoreceptor_peaking at 20 pA to 20 nA | at most 1 dB | 0 to 0.14 dB | 0.38 dB (ss_cold, 20 nA) | 0.29 dB (ss_cold, 20 nA) |
+| differencing_reset_peaking | at most 1 dB | 0.61 dB | 0.73 dB (ff_hot) | 0.26 dB (ff_hot) |
+| differencing_hold_peaking | at most 1 dB | 0.0005 dB | 0.0008 dB (ss_hot) | 0.0006 dB (ss_hot) |
+| adaptation_corner | at most 0.1 Hz | 0.043 Hz | 0.057 Hz (ff_hot) | 0.057 Hz (ff_hot) |
+| adaptation_peaking | at most 1 dB | 0 dB | 0 dB | |
+| startup_settle | at most 100 ms | 4.5 ms | 5.1 ms (ff_hot) | 5.1 ms (ff_hot) |
+| startup_stuck | none | 0 | 0 | |
 
 Rows of the project's own, from the design review:
 
-| row | limit | tt | worst | corners |
+| row | limit | tt, extracted | worst, extracted | worst, schematic |
 |---|---|---|---|---|
-| clamp_gain at 200 pA and 70 C | 5 to 10 V/V | 6.35 | 6.32 (ff_hot) | tt, ss_hot, ff_hot |
-| vph_slope, 20 pA to 20 nA | within 5% of UT | 1.8% | 3.2% (ff_hot) | all four |
-| gain_intrascene, pixel at 0.67 nA and 6 nA, mean 2 nA | at least 50 V/V | 58.6 | 57.6 at ss_hot, outside CI | tt |
-| preamp_gain | at least 7.0 V/V | 8.15 | 8.01 (ss_cold) | all four |
-| noise and hold anchors, vdiff - vref | within 50 mV | 35 and 36 mV | 39 mV (ss_cold) | as their benches |
-| noise and hold anchors, high-pass corner | at most 0.3 Hz | 0.19 and 0.03 Hz | 0.22 Hz (ff_hot) | as their benches |
-| request_logic_level, receiver output above vddd | at most 10% | 2.1% | 3.4% at ss_hot, outside CI | tt |
+| clamp_gain at 200 pA and 70 C | 5 to 10 V/V | 6.29 | 6.27 (ff_hot) | 6.27 (ff_hot) |
+| vph_slope, 20 pA to 20 nA | within 5% of UT | 1.8% | 2.1% (ff_hot) | 3.2% (ff_hot) |
+| gain_intrascene, pixel at 0.67 nA and 6 nA, mean 2 nA | at least 50 V/V | 57.6 | | 57.9 |
+| preamp_gain | at least 7.0 V/V | 8.07 | 7.85 (ss_cold) | 7.85 (ss_cold) |
+| noise and hold anchors, vdiff - vref | within 50 mV | 35 and 36 mV | 37.5 mV (ss_hot) | 39.6 mV (ss_cold) |
+| noise and hold anchors, high-pass corner | at most 0.3 Hz | 0.19 and 0.03 Hz | 0.21 Hz (ff_hot) | 0.22 Hz (ff_hot) |
+| request_logic_level, receiver output above vddd | at most 10% | 3.0% | | 2.0% (tt) |
+| reset_kick, vdiff excursion after one reset at 20 pA | at most 0.05 | 0.0024 | 0.0029 (ff_hot) | 0.0036 (ff_hot) |
+| reset_kick_requests | none | 0 | 0 | |
+| hold_anchor_offset_cold, hold_anchor_corner_cold, at ss and sf, 3.6 V, 0 C (signoff/crossed.toml) | within 50 mV, at most 0.3 Hz | | CROSSED_COLD | |
 
-The rows of the Python model, the event receiver's self-checking bench and its flow are not built
-yet; they stand in `signoff/pending` with the layout, the error budget and the planted faults.
-`make threshold-cold` runs the 30-seed threshold at ss_cold, outside CI. `doc/ramps_tt.png` shows
-vph, vdiff and the requests of `make run` at typical.
+The threshold sigma runs on the extracted core, which is no easier than the schematics that the
+specification names. `make threshold-cold` gives 0.0074 (ON) and 0.0067 (OFF) over the same 30
+seeds at ss_cold (runs/threshold_cold.md). `make crossed` runs each block's shortest bench at eight
+crossings of process, supply, temperature and passives (runs/crossed.md), and nothing fails there.
+
+### Extraction losses
+
+Schematic against extracted, each at its worst corner. The losses over 2% and their causes:
+
+| row | schematic | extracted | change | cause |
+|---|---|---|---|---|
+| differencing_reset_peaking | 0.26 dB (ff_hot) | 0.73 dB (ff_hot) | +0.47 dB | wiring on the amplifier's mirror node (about 3.5 fF on d1) and on vdiff (23 fF with the route to the comparators) lowers the non-dominant poles |
+| photoreceptor_peaking | 0.29 dB (ss_cold, 20 nA) | 0.38 dB | +0.09 dB | 7.9 fF of wiring on vph adds 13% to C_o, and the loop's Q grows with the square root of C_o |
+| latency_1n | 2.56 us (ss_hot) | 2.77 us | +8% | 10 fF of wiring in each comparator and 8.6 fF in the handshake slow the comparator's output stage and the request pull-down |
+| latency_10n_stretch | 2.11 us (ss_cold) | 2.31 us | +10% | as latency_1n |
+| threshold_sigma_on, threshold_sigma_off | 0.0054, 0.0054 | 0.0068, 0.0062 | +25%, +14% | the extracted netlist numbers its devices afresh, so the same 30 seeds give every device other draws; both are a fifth of the limit |
+| differencing_hold_peaking | 0.0006 dB | 0.0008 dB | +26% | as the reset peaking, at a negligible level |
+| request_logic_level | 2.0% | 3.0% | +1.0 point | not isolated: the receivers are the same schematics in both runs, so the change comes with the request line's edge from the drawn handshake |
+
+The gain loses 0.5%: the 0.49 fF from vdiff to the floating node adds to C2 and the 3.0 fF from vo
+adds to C1, which nearly cancel. The thresholds move by at most 2% (threshold_off at ss_cold). The
+noise, anchors, vph slope and reset kick come out slightly better on the extracted netlists, within
+the spread of the junction areas that extraction gives explicitly.
+
+### Intra-scene range
+
+INTRASCENE
+
+## The drawn core
+
+`layout/core.py` makes each device from the kit's PCells in KLayout (`layout/pcells.py`), one at a
+time, places them and draws the wires for the five leaves and the assembled pixel. The core is
+46.1 x 46.0 um (2121 um2), against the plan's goal of 25 x 25 um. The differencing leaf alone is
+37.0 x 25.2 um, because its 5 x 5 capacitor sites (the 3 x 3 common-centroid C1/C2 array in a ring
+of dummies) take 25.2 um square and the Miller capacitor a column of its own.
+
+![pixel core](doc/core_layout.png)
+
+- C1 and C2 are the inner 3 x 3 of twenty-five 20 fF units, C2 in the centre. The inner units share
+  one Metal5 plate, which is the floating node, and a vss Metal4 plane under the whole array
+  shields it. Only its own stack to the reset switch and the input device passes through that
+  plane. The dummies have a Metal5 ring of their own, tied to vss.
+- The long devices are drawn as series segments, and the schematics show the same segments: the
+  photoreceptor load (two of 5 um), the preamplifier's sink 1 (two of 4 um), load 1 (four of
+  5 um), driver 2 (two of 4 um) and load 2 (two of 5 um).
+- pd stays inside the photoreceptor at the core's edge, away from the handshake. rst leaves the
+  handshake on the far side and climbs the core's left edge.
+
+| configuration | block | row on that block alone | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| signoff/photoreceptor.toml | photoreceptor | clamp gain at 200 pA, 5 to 10 V/V | 6.49 | 6.63 | 6.27 |
+| signoff/preamp.toml | preamp | gain from vph to vo, at least 7.0 V/V | 8.12 | 7.90 | 8.29 |
+| signoff/differencing.toml | differencing | reset peaking, at most 1 dB | 0.60 dB | 0.55 dB | 0.72 dB |
+| signoff/comparator.toml | comparator | trip point against inn at 1.17 and 1.83 V, within 3 mV | 0.12, 0.11 mV | 0.12, 0.11 mV | 0.11, 0.10 mV |
+| signoff/handshake.toml | handshake | refractory time at 1 nA, 3 to 10 us | 6.57 us | 5.93 us | 7.23 us |
+| signoff/pixel.toml | pixel | gain at 2 nA, at least 50 V/V | 64.2 | 62.4 | 65.4 |
+
+Each of these is of kind analog: zero DRC errors in the kit's KLayout deck, an LVS match by Magic
+and netgen, and C extraction.
 
 ## Tools and commands
 
 The project needs `signoff`, the sign-off command installed on the machine. It judges every row
-of the specification from the benches in `benches/`, and only its last line SIGNOFF PASS means
-signed off. SIGNOFF OPEN means that all that failed is listed in `signoff/pending`. It also needs
-ngspice 45 with its Icarus Verilog co-simulation (`ivlng`), Icarus Verilog 13, the IHP SG13G2 kit
-under `$PDK_ROOT`, GNU make and Python 3 with numpy, scipy, matplotlib and pytest (gdstk is
-installed for the layout script to come).
+of the specification from the benches in `benches/`, runs DRC, LVS and extraction on the drawn
+blocks, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that all that
+failed is listed in `signoff/pending`. It also needs ngspice 45 with its Icarus Verilog
+co-simulation (`ivlng`), Icarus Verilog 13, KLayout with the kit's PCell library, the IHP SG13G2 kit
+under `$PDK_ROOT`, GNU make and Python 3 with numpy, scipy, matplotlib, pytest and gdstk.
 
 On a fresh machine with those tools:
 
 | command | what it does |
 |---|---|
-| `make run` | the pixel answering the +1.0 and -1.0 log-intensity ramps at 20 pA, 2 nA and 20 nA at typical, acknowledged by aer_rx; prints each request and writes `doc/ramps_tt.png` |
-| `make test` | pytest on the Python tools, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make run` | draws the core, then the pixel answering the +1.0 and -1.0 log-intensity ramps at 20 pA, 2 nA and 20 nA at typical on its extracted layout, acknowledged by aer_rx; prints each request and writes `doc/ramps_tt.png` |
+| `make test` | pytest on the Python tools, then draws the core and runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-`make tables` sweeps the kit's hv transistors into the gm/ID tables in `tools/tables/` (generated
-files, with their generator `tools/gmid_sweep.py`), and `make preamp-op` prints the preamplifier's
-operating point, currents and saturation margins at the four corners.
+Runs outside CI, each recorded under `runs/` with the command that made it:
+
+| command | what it records |
+|---|---|
+| `make crossed` | each block's shortest bench at eight crossed corners (runs/crossed.md) |
+| `make schematic` | every row of the channel on the schematics, for the extraction losses (runs/schematic.md) |
+| `make threshold-cold` | the 30-seed threshold at ss_cold (runs/threshold_cold.md) |
+| `make intrascene` | both thresholds against the pixel-to-mean photocurrent ratio at tt and ss_hot (runs/intrascene.md) |
+| `make noise-shares` | the noise of each device at 200 pA and 70 C, on the schematics (runs/noise_shares.md) |
+
+`make layout` draws the core into `build/gds/` and `doc/core_layout.png`. `make tables` sweeps the
+kit's hv transistors into the gm/ID tables in `tools/tables/` (generated files, with their
+generator `tools/gmid_sweep.py`), and `make preamp-op` prints the preamplifier's operating point,
+currents and saturation margins at the four corners.
 
 ## Pixel ports
 
@@ -99,29 +171,32 @@ operating point, currents and saturation margins at the four corners.
 |---|---|---|---|
 | pd | in | about 0.55 V | photodiode cathode, 20 pA to 20 nA |
 | vg_pr | bias | vdd - 1.9 V | feedback transistor gate, from a vdd-referenced replica |
-| vb_pr | bias | | kept in the port list, unused by the diode-loaded clamp of this first cut |
+| vb_pr | bias | | kept in the port list, unused by the diode-loaded clamp |
 | vadc1 | bias, current | 1.7 to 2.4 V | sources the stage-1 current, about 0.28 uA, from the adaptation buffer |
 | vadc2 | bias, current | 0.8 to 1.0 V | sinks the stage-2 current, about 0.28 uA, into the adaptation buffer |
 | vb_sf | bias | NMOS gate | follower current, 100 nA |
 | vref, von, voff | bias | 1.5 V, vref - 0.33 V, vref + 0.33 V | reset level and thresholds |
 | vb_diff, vb_cmp | bias | NMOS gates | 60 nA and 100 nA units |
-| vb_refr | bias | PMOS gate | refractory recharge, about 5 us at 1 nA |
-| ack | in | 0 to vdd, active high | acknowledge, resets the differencing stage |
+| vb_refr | bias | PMOS gate | refractory recharge, about 6.5 us at 1 nA on the drawn handshake |
+| ack | in | 0 to vdd, active high | acknowledge, resets the differencing stage; the periphery must hold it high while the adaptation cell's boost is on |
 | req_on_n, req_off_n | out, open drain | idle at vdd, pulled up in the periphery | ON and OFF requests, active low |
 | vdd, vss | supply | 3.0 to 3.6 V | |
 
 The request lines idle at vdd, up to 3.6 V, so aer_rx (on vddd, 1.08 to 1.32 V) never sees them
 directly. Each passes through `req_receiver`, two inverters of hv transistors supplied from vddd,
-and the ack from aer_rx goes back through an hv level shifter.
+and the ack from aer_rx goes back through an hv level shifter. While boost is on, the adaptation
+loops move vo by many thresholds, so the pixel must stay in reset or it fires at every step.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | `cells/` | one subcircuit a file: photoreceptor, preamp, differencing, comparator, handshake, feedback_amp, req_receiver (leaves), pixel and adaptation (levels above) |
+| `layout/` | the core's gdstk script and the KLayout PCell maker it calls |
 | `rtl/` | aer_rx |
 | `benches/` | ngspice decks, one a bench, and the bench periphery (photodiode model, bias masters, pull-ups, level shifter, loop-back) |
-| `signoff/` | the configuration, the locked limits copied unchanged, and the open items |
-| `tools/` | sizing sweeps and tables, the preamplifier operating-point script, the main-job script |
-| `tests/` | pytest for the Python tools |
+| `signoff/` | the configurations (the channel, each drawn block, the crossed-corner cases), the locked limits copied unchanged, and the open items |
+| `runs/` | records of the runs outside CI, and the crossed-corner sweep's configuration |
+| `tools/` | sizing sweeps and tables, the preamplifier operating-point script, the main-job script, the intra-scene sweep |
+| `tests/` | pytest for the Python tools and the layout script, test cases, and the planted faults |
 | `doc/` | design review table, design failures, plots |
