@@ -141,7 +141,6 @@ def photoreceptor(devices):
     rail = 0.4
     gate_offset = 0.30  # contact centre beyond the Activ edge, so its GatPoly pad overlaps the end cap
 
-
     feedback = devices.want("pmosHV", w="5u", l="0.5u", ng="2")
     clamp = devices.want("nmosHV", w="3u", l="1u", ng="1")
     load = devices.want("pmosHV", w="0.4u", l="5u", ng="1")
@@ -245,7 +244,6 @@ def preamp(devices):
     gate_offset = 0.30  # contact centre beyond the Activ edge, so its GatPoly pad overlaps the end cap
     strip_offset = 0.15  # source and drain strip centre inside the Activ end
 
-
     class Stack:
         """Series segments of one PCell, stacked across the channel with one merged gate.
 
@@ -287,11 +285,9 @@ def preamp(devices):
             self.x1 = max(box[2] for box in self.boxes)
             self.y1 = max(box[3] for box in self.boxes)
 
-
     def strips(x0, y0, x1, y1):
         """Left and right strip centres of an unturned single device."""
         return (x0 + strip_offset, (y0 + y1) / 2), (x1 - strip_offset, (y0 + y1) / 2)
-
 
     follower1 = devices.want("nmosHV", w="4u", l="2u", ng="1")
     sink1 = devices.want("nmosHV", w="2u", l="4u", ng="1")
@@ -441,16 +437,13 @@ def differencing(devices):
     pitch, unit_size = 5.1, 3.6          # capacitor sites, 5 x 5
     cell_width, cell_height = 37.0, 25.2
 
-
     def gate_contact(cell, x, y, poly_x0, poly_x1, edge):
         """Gate contact 0.34 um beyond the Activ edge, with poly filled up to it."""
         contact(cell, x, y, GATPOLY)
         rect(cell, GATPOLY, poly_x0, edge, poly_x1, y + (0.15 if y > edge else -0.15))
 
-
     def via1(cell, x, y):
         via(cell, x, y, 1, 2)
-
 
     nmos_out = devices.want("nmosHV", w="2u", l="4u", ng="4")
     nmos_tail = devices.want("nmosHV", w="0.5u", l="4u", ng="1")
@@ -559,11 +552,9 @@ def differencing(devices):
     def corner(i, j):
         return 0.6 + pitch * i, 0.6 + pitch * j
 
-
     def centre(i, j):
         x, y = corner(i, j)
         return x + unit_size / 2, y + unit_size / 2
-
 
     for i in range(5):
         for j in range(5):
@@ -614,7 +605,6 @@ def differencing(devices):
     # vo and vdiff leave the array on TopMetal2 because TopMetal1 cannot pass between the unit plates.
     def topvia2(x, y):
         rect(cell, TOPVIA2, x - 0.45, y - 0.45, x + 0.45, y + 0.45)
-
 
     stack_x, vo_y, vdiff_y = 27.5, 7.5, 12.6
     cx, cy = centre(3, 1)
@@ -668,13 +658,11 @@ def comparator(devices):
     y_ntap = 11.22
     cell_height = 12.36
 
-
     def gate_contact(cell, x, y, poly_y):
         """Poly contact at (x, y) with a GatPoly bridge to the gate edge at poly_y."""
         contact(cell, x, y, GATPOLY)
         rect(cell, GATPOLY, x - 0.15, min(y, poly_y), x + 0.15, max(y, poly_y))
         m1_pad(cell, x, y)
-
 
     pair = devices.want("nmosHV", w="4u", l="2u", ng="1")
     mirror = devices.want("pmosHV", w="0.3u", l="4u", ng="1")
@@ -782,11 +770,9 @@ def handshake(devices):
     y_ntap = 4.2
     cell_height = 5.34
 
-
     def gate_contact(cell, x, y):
         contact(cell, x, y, GATPOLY)
         m1_pad(cell, x, y, 0.3)
-
 
     inverter_n = devices.want("nmosHV", w="0.3u", l="1u", ng="1")
     inverter_p = devices.want("pmosHV", w="0.3u", l="1u", ng="1")
@@ -940,7 +926,7 @@ def stack(cell, x, y, bottom, top):
 
 
 def label(cell, level, name, point):
-    """A net name on metal in the top cell; a port also gets its pin shape."""
+    """A net name on metal in the top cell."""
     x, y = point
     cell.add(gdstk.Label(name, (x, y), layer=TEXT[level][0], texttype=TEXT[level][1]))
 

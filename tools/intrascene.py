@@ -110,8 +110,9 @@ def main(argv=None):
                    "-j", str(args.jobs), "--out", str(folder)]
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         print(done.stdout, end="")
+        # signoff sim exits 1 when a point gives no value, which the table records as a void point.
         values = folder / "spec/values.csv"
-        if done.returncode != 0 or not values.is_file():
+        if done.returncode not in (0, 1) or not values.is_file():
             print(done.stderr, end="", file=sys.stderr)
             sys.exit(f"intrascene: signoff sim failed ({done.returncode}) for the mean {mean_text}A")
         points.update(read_values(values.read_text()))

@@ -77,7 +77,10 @@ Rows of the project's own, from the design review:
 The threshold sigma runs on the extracted core, which is no easier than the schematics that the
 specification names. `make threshold-cold` gives 0.0074 (ON) and 0.0067 (OFF) over the same 30
 seeds at ss_cold (runs/threshold_cold.md). `make crossed` runs each block's shortest bench at eight
-crossings of process, supply, temperature and passives (runs/crossed.md), and nothing fails there.
+crossings of process, supply, temperature and passives (runs/crossed.md), on the extracted leaves and
+core. Nothing fails there. The closest is the differencing stage's reset peaking, 0.89 dB at ss_cold
+with bcs passives. The hold-state .op at ss and sf, 3.6 V, 0 C failed before its mend (see
+doc/failures.md), and those two cases are rows of signoff/crossed.toml.
 
 ### Extraction losses
 

@@ -1,6 +1,6 @@
 # Block benches at the crossed corners
 
-Made by `make crossed` on 2026-12-20.
+Made by `make crossed` on 2026-12-20. signoff sim says: Not a sign-off. Schematic of feedback_amp, req_receiver; runs in build/signoff/crossed_sweep/spec
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -15,6 +15,9 @@ Made by `make crossed` on 2026-12-20.
 | gain_2n | at least 50 | 62.345 | V/V | ss_cold_bcs | 62.345 | 65.454 | met on the schematic |
 | preamp_gain | at least 7 | 7.8452 | V/V | ss_cold_bcs | 7.8452 | 8.2277 | met on the schematic |
 | latency_1n | at most 20 | 2.6483 | us | ff_hot_wcs | 2.4162 | 2.6483 | met on the schematic |
+| preamp_alone_gain | at least 7 | 7.8981 | V/V | ss_cold_bcs | 7.8981 | 8.2853 | met |
+| comparator_trip | at least -3, at most 3 | 0.122 | mV | sf_3v6_0c vcm=1.17 | 0.097 | 0.122 | met |
+| handshake_refractory | at least 3, at most 10 | 7.2878 | us | sf_3v6_0c | 5.8534 | 7.2878 | met |
 
 Every value:
 
@@ -108,14 +111,14 @@ adaptation_peaking,fs_3v0_70c,1.79676e-10,dB,schematic
 adaptation_peaking,fs_3v6_0c,4.26011e-10,dB,schematic
 adaptation_peaking,ss_cold_bcs,0.0,dB,schematic
 adaptation_peaking,ff_hot_wcs,0.0,dB,schematic
-gain_2n,ss_3v6_0c,64.1108,V/V,schematic
+gain_2n,ss_3v6_0c,64.1116,V/V,schematic
 gain_2n,ff_3v0_70c,63.9313,V/V,schematic
 gain_2n,sf_3v0_70c,63.6371,V/V,schematic
-gain_2n,sf_3v6_0c,64.0671,V/V,schematic
+gain_2n,sf_3v6_0c,64.0675,V/V,schematic
 gain_2n,fs_3v0_70c,63.9225,V/V,schematic
-gain_2n,fs_3v6_0c,64.3595,V/V,schematic
+gain_2n,fs_3v6_0c,64.3599,V/V,schematic
 gain_2n,ss_cold_bcs,62.3448,V/V,schematic
-gain_2n,ff_hot_wcs,65.4541,V/V,schematic
+gain_2n,ff_hot_wcs,65.4544,V/V,schematic
 preamp_gain,ss_3v6_0c,8.05942,V/V,schematic
 preamp_gain,ff_3v0_70c,8.04533,V/V,schematic
 preamp_gain,sf_3v0_70c,8.00339,V/V,schematic
@@ -132,4 +135,36 @@ latency_1n,fs_3v0_70c,2.58942,us,schematic
 latency_1n,fs_3v6_0c,2.4394,us,schematic
 latency_1n,ss_cold_bcs,2.41624,us,schematic
 latency_1n,ff_hot_wcs,2.6483,us,schematic
+preamp_alone_gain,ss_3v6_0c,8.11204,V/V,configured
+preamp_alone_gain,ff_3v0_70c,8.10192,V/V,configured
+preamp_alone_gain,sf_3v0_70c,8.05934,V/V,configured
+preamp_alone_gain,sf_3v6_0c,8.10505,V/V,configured
+preamp_alone_gain,fs_3v0_70c,8.09597,V/V,configured
+preamp_alone_gain,fs_3v6_0c,8.14294,V/V,configured
+preamp_alone_gain,ss_cold_bcs,7.89813,V/V,configured
+preamp_alone_gain,ff_hot_wcs,8.28529,V/V,configured
+comparator_trip,ss_3v6_0c vcm=1.17,0.121,mV,configured
+comparator_trip,ss_3v6_0c vcm=1.83,0.106,mV,configured
+comparator_trip,ff_3v0_70c vcm=1.17,0.115,mV,configured
+comparator_trip,ff_3v0_70c vcm=1.83,0.097,mV,configured
+comparator_trip,sf_3v0_70c vcm=1.17,0.117,mV,configured
+comparator_trip,sf_3v0_70c vcm=1.83,0.101,mV,configured
+comparator_trip,sf_3v6_0c vcm=1.17,0.122,mV,configured
+comparator_trip,sf_3v6_0c vcm=1.83,0.107,mV,configured
+comparator_trip,fs_3v0_70c vcm=1.17,0.115,mV,configured
+comparator_trip,fs_3v0_70c vcm=1.83,0.098,mV,configured
+comparator_trip,fs_3v6_0c vcm=1.17,0.117,mV,configured
+comparator_trip,fs_3v6_0c vcm=1.83,0.104,mV,configured
+comparator_trip,ss_cold_bcs vcm=1.17,0.122,mV,configured
+comparator_trip,ss_cold_bcs vcm=1.83,0.106,mV,configured
+comparator_trip,ff_hot_wcs vcm=1.17,0.114,mV,configured
+comparator_trip,ff_hot_wcs vcm=1.83,0.099,mV,configured
+handshake_refractory,ss_3v6_0c,7.0257,us,configured
+handshake_refractory,ff_3v0_70c,6.08542,us,configured
+handshake_refractory,sf_3v0_70c,6.14966,us,configured
+handshake_refractory,sf_3v6_0c,7.28777,us,configured
+handshake_refractory,fs_3v0_70c,5.85345,us,configured
+handshake_refractory,fs_3v6_0c,6.93915,us,configured
+handshake_refractory,ss_cold_bcs,5.93014,us,configured
+handshake_refractory,ff_hot_wcs,7.22523,us,configured
 ```
