@@ -111,7 +111,7 @@ run and say whether they come from the schematic, the extracted layout or the mo
      - major
      - None in the circuit yet (the source paper's global adaptation is the remedy). The range is
        recorded and stated.
-     - make intrascene (runs/intrascene.md, extracted core): both thresholds against the pixel-to-mean ratio from 1/100 to 100 at tt and ss_hot; the README states the range over which both stay within 0.12 to 0.32.
+     - make intrascene (runs/intrascene.md, extracted core): both thresholds stay within 0.12 to 0.32 from a pixel-to-mean ratio of 1/33 to 10 at tt and of 1/3 to 10 at ss_hot. Beyond that a dark pixel gives no event or an ON threshold up to 0.43, and a pixel 30 or 100 times brighter than a 200 pA mean gives 0.37 to 0.54. The README states the range.
    * - R3-5
      - The start-up bench held the pixel in reset through a bench transistor on req_on_n, a duty
        that the pixel's ports did not state.

@@ -20,29 +20,39 @@ def test_a_current_without_a_number_fails():
 
 
 # VALUES
+def sim_text():
+    return (CASES / "intrascene_sim.txt").read_text()
+
+
 def test_values_are_keyed_by_corner_and_both_currents():
-    points = intrascene.read_values((CASES / "intrascene_values.csv").read_text())
+    points = intrascene.read_values(sim_text())
     assert points[("tt", 2e-10, 2e-9)] == {"threshold_on": 0.17, "threshold_off": 0.16}
     assert points[("tt", 2e-8, 2e-9)]["threshold_off"] == pytest.approx(0.33)
-    assert len(points) == 4
+    assert len(points) == 5
 
 
-def test_values_without_their_header_fail():
-    text = (CASES / "intrascene_values.csv").read_text().split("\n", 1)[1]
+def test_a_void_run_is_kept_without_values():
+    assert intrascene.read_values(sim_text())[("tt", 6e-11, 2e-9)] == {}
+
+
+def test_output_without_any_run_fails():
     with pytest.raises(intrascene.SweepError):
-        intrascene.read_values(text)
+        intrascene.read_values("Not a sign-off.\n")
 
 
 def test_a_garbled_value_fails():
-    text = (CASES / "intrascene_values.csv").read_text().replace("0.17", "0.1x")
     with pytest.raises(intrascene.SweepError):
-        intrascene.read_values(text)
+        intrascene.read_values(sim_text().replace("theta_on=0.17", "theta_on=0.1x"))
+
+
+def test_a_run_with_one_threshold_fails():
+    with pytest.raises(intrascene.SweepError):
+        intrascene.read_values(sim_text().replace(", theta_off=0.16", ""))
 
 
 def test_a_point_without_its_mean_fails():
-    text = (CASES / "intrascene_values.csv").read_text().replace("iph=2n iph_mean=2n", "iph=2n")
     with pytest.raises(intrascene.SweepError):
-        intrascene.read_values(text)
+        intrascene.read_values(sim_text().replace("iph=2n iph_mean=2n", "iph=2n"))
 
 
 # RANGE
@@ -65,7 +75,7 @@ def test_span_is_none_when_the_mean_itself_fails():
 
 
 def test_a_void_point_is_listed_as_such():
-    points = intrascene.read_values((CASES / "intrascene_values.csv").read_text())
-    lines, spans = intrascene.table(points, ["tt"])
+    lines, spans = intrascene.table(intrascene.read_values(sim_text()), ["tt"])
     assert any("60p" in line and "no event (run void)" in line for line in lines)
+    # 670p is not in the case, so it counts as void and the span around the mean stops at it.
     assert spans["tt"] == (1.0, 1.0)

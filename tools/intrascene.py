@@ -2,7 +2,6 @@
 """Both thresholds of a pixel whose photocurrent differs from the mean that drives the adaptation cell."""
 
 import argparse
-import csv
 import subprocess
 import sys
 from pathlib import Path
@@ -35,24 +34,31 @@ def amps(text):
 
 
 def read_values(text):
-    """Thresholds from signoff's values.csv: {(corner, iph, iph_mean): {row: value}}."""
-    lines = text.splitlines()
-    if not lines or lines[0].split(",")[:3] != ["row", "where", "value"]:
-        raise SweepError("values.csv has no header row,where,value")
+    """Thresholds from what signoff sim prints for each run:
+    {(corner, iph, iph_mean): {"threshold_on": value, "threshold_off": value}}; a void run maps to {}."""
     points = {}
-    for record in csv.DictReader(lines):
-        if record["row"] not in ("threshold_on", "threshold_off"):
+    for line in text.splitlines():
+        if not line.startswith("threshold "):
             continue
-        words = record["where"].split()
+        head, _, figures = line.partition(": ")
+        words = head.split()[1:]
         settings = dict(word.split("=", 1) for word in words[1:] if "=" in word)
         if not words or "iph" not in settings or "iph_mean" not in settings:
-            raise SweepError(f"no corner, iph and iph_mean in {record['where']!r}")
-        try:
-            value = float(record["value"])
-        except ValueError:
-            raise SweepError(f"not a number: {record['value']!r}") from None
+            raise SweepError(f"no corner, iph and iph_mean in {head!r}")
         key = (words[0], amps(settings["iph"]), amps(settings["iph_mean"]))
-        points.setdefault(key, {})[record["row"]] = value
+        found = dict(item.split("=", 1) for item in figures.split(", ") if "=" in item)
+        values = {}
+        for name, row in (("theta_on", "threshold_on"), ("theta_off", "threshold_off")):
+            if name in found:
+                try:
+                    values[row] = float(found[name])
+                except ValueError:
+                    raise SweepError(f"not a number: {found[name]!r} in {head!r}") from None
+        if len(values) == 1:
+            raise SweepError(f"only one threshold in {head!r}")
+        points[key] = values
+    if not points:
+        raise SweepError("signoff sim printed no threshold run")
     return points
 
 
@@ -111,11 +117,13 @@ def main(argv=None):
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         print(done.stdout, end="")
         # signoff sim exits 1 when a point gives no value, which the table records as a void point.
-        values = folder / "spec/values.csv"
-        if done.returncode not in (0, 1) or not values.is_file():
+        if done.returncode not in (0, 1):
             print(done.stderr, end="", file=sys.stderr)
             sys.exit(f"intrascene: signoff sim failed ({done.returncode}) for the mean {mean_text}A")
-        points.update(read_values(values.read_text()))
+        try:
+            points.update(read_values(done.stdout))
+        except SweepError as error:
+            sys.exit(f"intrascene: {error}")
 
     lines, spans = table(points, corners)
     summary = []
@@ -126,7 +134,8 @@ def main(argv=None):
             summary.append(f"- {corner}: both thresholds stay within 0.12 to 0.32 from a ratio of {found[0]:.3g} "
                            f"to {found[1]:.3g} of the points run.")
     text = ["# Thresholds against the pixel-to-mean photocurrent ratio", "",
-            "Schematic, made by `make intrascene` (tools/intrascene.py, signoff sim of the threshold bench).", "",
+            "The extracted core, with the adaptation cell and the receivers as schematics, made by `make intrascene` "
+            "(tools/intrascene.py, signoff sim of the threshold bench).", "",
             *lines, "", *summary, ""]
     Path(ROOT / args.out).write_text("\n".join(text))
     print("\n".join(summary))

@@ -103,7 +103,18 @@ the spread of the junction areas that extraction gives explicitly.
 
 ### Intra-scene range
 
-INTRASCENE
+A pixel whose photocurrent differs from the mean that drives the adaptation cell loses
+preamplifier gain, and with it threshold accuracy. `make intrascene` (runs/intrascene.md, extracted
+core) sweeps the pixel-to-mean ratio from 1/100 to 100, the mean at 2 nA up to a ratio of 10 and
+at 200 pA above it, so the pixel stays within 20 pA to 20 nA.
+
+| corner | both thresholds within 0.12 to 0.32 | outside that range |
+|---|---|---|
+| tt | ratio 1/33 to 10 | 1/100 gives no event; 30 and 100 give ON thresholds of 0.37 and 0.54 |
+| ss_hot | ratio 1/3 to 10 | 1/10 gives 0.43 (ON), 1/33 and 1/100 give no event; 30 and 100 give ON thresholds of 0.33 and 0.49 |
+
+No circuit remedy is in this design. Global adaptation of the pixel's own operating point, as in
+the source paper, would widen it.
 
 ## The drawn core
 
