@@ -72,12 +72,12 @@ set final2 = $&op2
 echo "vadc1_op_v = $final1"
 echo "vadc2_op_v = $final2"
 
-* Only .op needs the smaller gmin, so the transient runs with the project's value. The transient's own
-* operating point, with the supply at 0 V, may converge only by ngspice's transient fallback, which
-* signoff notes. That is harmless here, since every node starts with the supply near 0 V and the
-* final values come from the .op above.
+* Only .op needs the smaller gmin, so the transient runs with the project's value. It starts with
+* uic from every node at 0 V, the true power-up state. Without it ngspice computed a first point from
+* the sources' dc values, which converged only by its transient fallback, and the run then began
+* from that half-settled state as the supply stepped to 0 V.
 option gmin=1e-15
-tran 10u 100m 0 20u
+tran 10u 100m 0 20u uic
 
 * SETTLING
 * The error starts near 2 V, and its last downward crossing of 5 mV is the settling time. The last

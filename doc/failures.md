@@ -58,3 +58,4 @@ Each entry gives what failed, its cause and its fix. Attempts at a limit that is
 - The latency bench first ran two channels in one deck; their joint .op failed and an idle event was timed as latency (-135 us). It now runs one channel and reruns it at 10 nA with alterparam and reset, and voids a figure when a request comes before the step.
 - The noise bench .op at ss_hot fell back to a transient op that left vdiff at a rail, because the default gmin of 1e-12 S swamps the anchor's 1e-14 S. The project runs with gmin = 1e-15.
 - The whole sign-off run then failed the threshold sigma rows: samples 8 and 16 again fell back to a transient op, after two 5 fF loads were added at the receiver outputs. The .op of the pA loops had been converging by luck of the Newton path, which any change to the matrix can move. Three option sets were tried over the 30 samples and the nominal decks: abstol = 1e-15 with pivtol = 1e-18 failed 4 samples, while noopiter, pivtol = 1e-18 and vntol = 1e-7 alone each converged all of them. The project now runs with noopiter, which starts .op with gmin stepping instead of a plain Newton step, and every one of the 30 samples converges.
+- The start-up transient's first point was computed from the sources' dc values, with the supply at 3.3 V, and converged only by ngspice's transient fallback. The run then began from that half-settled state as the supply stepped to 0 V, which is no power-up. The transient now starts with uic from every node at 0 V. Settling went from 3.2 to 5.1 ms to 4.8 to 6.4 ms over the four corners.
