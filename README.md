@@ -26,8 +26,9 @@ is drawn by one gdstk script, and the event receiver is synthesisable SystemVeri
 
 ## Results
 
-The figures come from the sign-off run of 2026-12-20 (`signoff run signoff/davpixel.toml`, SIGNOFF
-OPEN, about 14 minutes on 6 cores) and from `signoff run signoff/pixel.toml` of the same day. Every
+The figures come from the sign-off run that `make test` made in a fresh clone on 2026-12-20 (SIGNOFF
+OPEN for the channel and SIGNOFF PASS for every drawn block and for the crossed-corner cases, about
+16 minutes on 8 cores for the whole of CI). Every
 bench that instantiates the pixel simulated the flat extraction of the drawn core, with the
 coupling between its leaves, and the benches that chain leaves simulated the extracted leaves. The
 adaptation cell (block 5, shared by the array and not drawn) and the request receivers of the
@@ -72,7 +73,7 @@ Rows of the project's own, from the design review:
 | request_logic_level, receiver output above vddd | at most 10% | 3.0% | | 2.0% (tt) |
 | reset_kick, vdiff excursion after one reset at 20 pA | at most 0.05 | 0.0024 | 0.0029 (ff_hot) | 0.0036 (ff_hot) |
 | reset_kick_requests | none | 0 | 0 | |
-| hold_anchor_offset_cold, hold_anchor_corner_cold, at ss and sf, 3.6 V, 0 C (signoff/crossed.toml) | within 50 mV, at most 0.3 Hz | | CROSSED_COLD | |
+| hold_anchor_offset_cold, hold_anchor_corner_cold, at ss and sf, 3.6 V, 0 C (signoff/crossed.toml) | within 50 mV, at most 0.3 Hz | | 38.1 mV, 0.012 Hz | |
 
 The threshold sigma runs on the extracted core, which is no easier than the schematics that the
 specification names. `make threshold-cold` gives 0.0074 (ON) and 0.0067 (OFF) over the same 30
