@@ -57,7 +57,7 @@ model does not exist yet. The open items are listed in `signoff/pending`.
 | differencing_hold_peaking | at most 1 dB | 0.0005 dB | 0.0008 dB (ss_hot) | 0.0006 dB (ss_hot) |
 | adaptation_corner | at most 0.1 Hz | 0.043 Hz | 0.057 Hz (ff_hot) | 0.057 Hz (ff_hot) |
 | adaptation_peaking | at most 1 dB | 0 dB | 0 dB | |
-| startup_settle | at most 100 ms | 5.9 ms | 6.4 ms (ff_hot) | 5.1 ms (ff_hot), before the cold start below |
+| startup_settle | at most 100 ms | 5.9 ms | 6.4 ms (ff_hot) | 5.1 ms (ff_hot), from the bench before its transient started cold (runs/schematic.md) |
 | startup_stuck | none | 0 | 0 | |
 
 Rows of the project's own, from the design review:
