@@ -20,12 +20,12 @@ xreset vdiff rst float vss sg13_hv_nmos w=0.3u l=0.45u $ minimum area for the le
 * INPUT STAGE
 xm1 d1 float tail vss sg13_hv_nmos w=8u l=2u $ inverting input, weak inversion (gm/ID 24) at 30 nA, WL 16 for offset
 xm2 x vref tail vss sg13_hv_nmos w=8u l=2u $ matched to xm1
-xm3 d1 d1 vdd vdd sg13_hv_pmos w=0.3u l=4u $ mirror at gm/ID 13, a quarter of the gate area of 0.6u/8u puts its pole near 12 MHz
+xm3 d1 d1 vdd vdd sg13_hv_pmos w=0.3u l=4u $ mirror at gm/ID 10 (IC 3.6) at 30 nA, the W/L of 0.6u/8u with a quarter of its gate area, pole near 12 MHz
 xm4 x d1 vdd vdd sg13_hv_pmos w=0.3u l=4u $ matched to xm3
 xm5 tail vb_diff vss vss sg13_hv_nmos w=0.5u l=4u $ one 60 nA unit of the vb_diff master, gm/ID 14
 
 * OUTPUT STAGE
-xm6 vdiff x vdd vdd sg13_hv_pmos w=3u l=0.45u ng=2 $ gm/ID 20 at 240 nA, nearly seven times gm of xm1, which keeps the right-half-plane zero far above unity gain
+xm6 vdiff x vdd vdd sg13_hv_pmos w=3u l=0.45u ng=2 $ gm/ID 20 at 240 nA, about six times gm of xm1, which keeps the right-half-plane zero far above unity gain
 xm7 vdiff vb_diff vss vss sg13_hv_nmos w=2u l=4u ng=4 $ four vb_diff units, 240 nA
 
 * COMPENSATION

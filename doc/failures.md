@@ -21,7 +21,7 @@ Each entry gives what failed, its cause and its fix. Attempts at a limit that is
 - The hold-state .op failed and fell back to a transient op (vdiff near 0 V, offset -1500 mV). The 55 mOhm series resistor of the cap_cmim model sat on the high-impedance floating and Miller nodes beside a path of about 1e-14 S. The capacitors now have MINUS on those nodes.
 - A diode-connected copy of the reset switch could not hold both anchor rows at 70 C. The floating node leaks 1.4 to 1.7 fA through the switch junction, and the copy's own drain leaks as much as the sub-fA current that a 0.3 Hz corner needs, so there was no DC solution. The anchor is now a replica of the switch whose gate a bench servo sets for a 35 mV drop, inside the window (28 to 50 mV, 0.11 to 0.3 Hz) where both rows hold at ss_hot.
 - The phase margin at ff_hot was 47 to 53 degrees with a 60 fF Miller capacitor and a 20 um triode resistor after the mirror was enlarged. A 30 um resistor (about 1.3 MOhm) and 79 fF give 64 degrees.
-- Without the triode nulling resistor, which made the amplifier eight transistors, the reset peaking was 3.6 to 4.0 dB at every corner with the same 79 fF. The right-half-plane zero sat only about five times above unity gain and the 0.6u/8u mirror put a pole near 3 MHz. A 0.3u/4u mirror (same W/L, a quarter of the gate area, pole near 12 MHz), a 3u output PMOS at 240 nA (gm six to seven times that of the input device) and a 140 fF Miller capacitor give 0.17 to 0.26 dB on the schematic. The amplifier now has seven transistors.
+- Without the triode nulling resistor, which made the amplifier eight transistors, the reset peaking was 3.6 to 4.0 dB at every corner with the same 79 fF. The right-half-plane zero sat only about five times above unity gain and the 0.6u/8u mirror put a pole near 3 MHz. A 0.3u/4u mirror (same W/L, a quarter of the gate area, pole near 12 MHz), a 3u output PMOS at 240 nA (gm about six times that of the input device) and a 140 fF Miller capacitor give 0.17 to 0.26 dB on the schematic. The amplifier now has seven transistors.
 - The differencing amplifier's offset sigma was 7.0 mV with a 4u/2u pair and a 0.3u/4u mirror, over its share of the threshold budget. An 8u/2u pair and a 0.6u/8u mirror give 4.6 mV.
 - The reset switch injects about 13 mV at vdiff, against the 0.004 in log contrast (about 7 mV) that the threshold budget of the architecture document (section Budgets) gives it. It is the same in every pixel (0.22 mV spread over 12 seeds), so it moves both thresholds by about 0.008 in log contrast and hardly adds to their sigma. Not fixed: a dummy switch would need an inverted rst, which is not a port of the differencing cell.
 
