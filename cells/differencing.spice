@@ -18,7 +18,7 @@ xc2 vdiff float cap_cmim w=3.6u l=3.6u $ one unit, C1/C2 = 8
 xreset vdiff rst float vss sg13_hv_nmos w=0.3u l=0.45u $ minimum area for the least injected charge
 
 * INPUT STAGE
-xm1 d1 float tail vss sg13_hv_nmos w=8u l=2u $ inverting input, weak inversion (gm/ID 24) at 30 nA, WL 16 for offset
+xm1 d1 float tail vss sg13_hv_nmos w=8u l=2u $ inverting input, weak inversion (gm/ID 28) at 30 nA, WL 16 for offset
 xm2 x vref tail vss sg13_hv_nmos w=8u l=2u $ matched to xm1
 xm3 d1 d1 vdd vdd sg13_hv_pmos w=0.3u l=4u $ mirror at gm/ID 10 (IC 3.6) at 30 nA, the W/L of 0.6u/8u with a quarter of its gate area, pole near 12 MHz
 xm4 x d1 vdd vdd sg13_hv_pmos w=0.3u l=4u $ matched to xm3
