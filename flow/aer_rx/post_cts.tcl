@@ -1,0 +1,7 @@
+# TIMING REPAIR ON THE BUILT TREE
+# SDC_FILE is unset at this stage, so the constraints come in under a name of their own.
+set ::clock_tree_built 1
+source $::env(AER_RX_SDC)
+repair_timing_helper
+detailed_placement
+check_placement -verbose
