@@ -3,9 +3,10 @@ SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
+RUN_NAME ?= the sign-off run of make test
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl tables layout run test pytest signoff preamp-op threshold-cold crossed schematic intrascene noise-shares clean
+.PHONY: all rtl aer-rx-sim aer-rx-flow tables layout run test pytest signoff preamp-op threshold-cold crossed schematic intrascene noise-shares model error-budget curves datasheet clean
 
 all: rtl
 
@@ -15,6 +16,12 @@ rtl: build/rtl/aer_rx.vvp
 build/rtl/aer_rx.vvp: rtl/aer_rx.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
+
+aer-rx-sim:
+	$(PYTHON) tools/aer_rx_bench.py --out build/aer_rx/sim
+
+aer-rx-flow:
+	$(PYTHON) tools/aer_rx_flow.py --out build/aer_rx/flow
 
 # LAYOUT
 layout:
@@ -62,6 +69,41 @@ noise-shares:
 	  for log in build/signoff/noise_shares/spec/noise_shares/*/run.log; do \
 	    echo "$$(basename $$(dirname $$log)):"; grep -E '^(noise_rms|noise_photodiode|share of|noise_other)' $$log || exit 1; \
 	  done; printf '```\n'; } > runs/noise_shares.md
+
+# MODEL
+# The model's block runs at tt and at tt with 70 C, then the model alone on their parameter files.
+# The bench runs two ngspice runs of its own at once, so signoff gets one core for it.
+model: rtl layout
+	mkdir -p build/signoff
+	$(SIGNOFF) sim signoff/davpixel.toml model --corner tt -j 1 --out build/signoff/model_tt | tee build/signoff/model_tt.log
+	$(SIGNOFF) sim signoff/davpixel.toml model --corner tt --at temp=70 -j 1 --out build/signoff/model_hot | tee build/signoff/model_hot.log
+	$(PYTHON) tools/model_alone.py --made-by "make model" --out runs/model.md \
+	  --typical build/signoff/model_tt/spec/model/tt/model_params.txt \
+	  --hot build/signoff/model_hot/spec/model/tt_temp_70.0/model_params.txt \
+	  --bench-output build/signoff/model_tt/spec/model/tt/command.log \
+	  --bench-output build/signoff/model_hot/spec/model/tt_temp_70.0/command.log
+
+# ERROR BUDGET AND DATASHEET
+# runs/budget.toml adds the budget's block benches, and the rows that make signoff sample them, to
+# the channel's configuration.
+BUDGET := build/signoff/error_budget
+
+error-budget: rtl layout
+	mkdir -p $(BUDGET)
+	$(SIGNOFF) sim runs/budget.toml threshold gain budget_comparators budget_reset --corner tt --samples 30 -j $(JOBS) --out $(BUDGET)/mismatch | tee $(BUDGET)/mismatch.log
+	$(SIGNOFF) sim runs/budget.toml noise --corner tt --at temp=70 -j $(JOBS) --out $(BUDGET)/noise | tee $(BUDGET)/noise.log
+	$(PYTHON) tools/error_budget.py --mismatch $(BUDGET)/mismatch --noise $(BUDGET)/noise --out runs/error_budget.md
+
+# Reads the threshold samples that make error-budget leaves.
+curves: rtl layout
+	$(SIGNOFF) sim runs/budget.toml budget_bandwidth budget_latency --corner tt --at iph=20p,200p,2n,20n -j $(JOBS) --out build/signoff/curves_light | tee build/signoff/curves_light.log
+	$(SIGNOFF) sim runs/budget.toml budget_noise_spectrum --corner tt --at temp=70 -j $(JOBS) --out build/signoff/curves_noise | tee build/signoff/curves_noise.log
+	$(PYTHON) tools/curves.py --light build/signoff/curves_light --noise build/signoff/curves_noise --threshold $(BUDGET)/mismatch --out runs/curves.md
+
+# The tables come from the last sign-off run of the channel (make signoff), the plots from runs/.
+datasheet:
+	$(PYTHON) tools/datasheet_plots.py --curves runs/curves.md --model runs/model.md --out doc
+	$(PYTHON) tools/datasheet_table.py build/signoff/davpixel --name "$(RUN_NAME)" --document doc/datasheet.md
 
 # TESTS AND SIGN-OFF
 test: pytest signoff

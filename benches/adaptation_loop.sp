@@ -20,7 +20,8 @@ vboost boost 0 0
 
 * STIMULUS
 * A small signal in series with each reference. The loop answers with a low-pass whose -3 dB point is
-* its unity loop gain, and any peaking shows the phase margin.
+* its unity loop gain, and any peaking shows the phase margin. The replica output follows its
+* reference, T/(1 + T), so the loop gain itself is T = H/(1 - H).
 vstep1 vref1 vref1_bias dc 0 ac 1
 vstep2 vref2 vref2_bias dc 0 ac 0
 xadaptation pdm vg_pr vb_pr vb_sf vref1 vref2 vb_fb boost vadc1 vadc2 vdd 0 adaptation
@@ -40,9 +41,11 @@ echo "error2_mv = $&error2_mv"
 * no corner to measure, so both figures are set to fail and the .ac is skipped.
 let settled = (abs(error1_mv) lt 50) * (abs(error2_mv) lt 50)
 if settled eq 0
-  echo "a loop did not settle at .op, so its corner and peaking are void"
+  echo "a loop did not settle at .op, so its corner, peaking and phase margins are void"
   echo "corner_hz = 1e3"
   echo "peaking_db = 1e3"
+  echo "phase_margin1_deg = 0"
+  echo "phase_margin2_deg = 0"
 else
 
   * LOOP 1
@@ -53,9 +56,16 @@ else
   meas ac corner1_hz when response1 = edge1 fall=1
   meas ac top1 max response1
   let peaking1_db = top1 - flat1
+  let loop1_gain = v(xadaptation.vo1) / (1 - v(xadaptation.vo1))
+  let loop1_mag = mag(loop1_gain)
+  let loop1_phase = 180 / pi * cph(loop1_gain)
+  meas ac unity1_hz when loop1_mag=1 fall=1
+  meas ac unity1_phase find loop1_phase at=unity1_hz
+  let margin1_deg = 180 + unity1_phase
   * Variables outlive the plot, which the next analysis replaces.
   set corner1 = $&corner1_hz
   set peaking1 = $&peaking1_db
+  set margin1 = $&margin1_deg
   let k1_curve = mag(v(xadaptation.vo1) / v(vadc1))
   let buffer1_curve = mag(v(vadc1) / v(xadaptation.hold1))
   meas ac k1 find k1_curve at=10
@@ -73,6 +83,12 @@ else
   meas ac corner2_hz when response2 = edge2 fall=1
   meas ac top2 max response2
   let peaking2_db = top2 - flat2
+  let loop2_gain = v(xadaptation.vo) / (1 - v(xadaptation.vo))
+  let loop2_mag = mag(loop2_gain)
+  let loop2_phase = 180 / pi * cph(loop2_gain)
+  meas ac unity2_hz when loop2_mag=1 fall=1
+  meas ac unity2_phase find loop2_phase at=unity2_hz
+  let margin2_deg = 180 + unity2_phase
   let k2_curve = mag(v(xadaptation.vo) / v(vadc2))
   let buffer2_curve = mag(v(vadc2) / v(xadaptation.hold2))
   let k2_sense_curve = mag(v(xadaptation.sense2) / v(vadc2))
@@ -83,6 +99,7 @@ else
   * WORSE OF THE TWO
   let corner1_hz = $corner1
   let peaking1_db = $peaking1
+  let margin1_deg = $margin1
   let k1 = $k1
   let buffer1 = $buffer1
   let corner_hz = corner1_hz
@@ -102,6 +119,8 @@ else
   echo "corner2_hz = $&corner2_hz"
   echo "peaking1_db = $&peaking1_db"
   echo "peaking2_db = $&peaking2_db"
+  echo "phase_margin1_deg = $&margin1_deg"
+  echo "phase_margin2_deg = $&margin2_deg"
   echo "k1 = $&k1"
   echo "k2 = $&k2"
   echo "k2_sensed = $&k2_sense"

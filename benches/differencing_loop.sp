@@ -54,6 +54,17 @@ let hold_pk = vecmax(hold_db) - hold_gain_db
 echo "reset_peaking_db = $&reset_pk"
 echo "hold_peaking_db = $&hold_pk"
 
+* PHASE MARGIN IN RESET
+* The switch closes the loop inside the cell. A follower's response is T/(1 + T), so T = H/(1 - H).
+let reset_response = v(vdiff_r) / v(vref_r)
+let loop_gain = reset_response / (1 - reset_response)
+let loop_mag = mag(loop_gain)
+let loop_phase = 180 / pi * cph(loop_gain)
+meas ac reset_unity_hz when loop_mag=1 fall=1
+meas ac reset_unity_phase find loop_phase at=reset_unity_hz
+let reset_margin = 180 + reset_unity_phase
+echo "reset_phase_margin_deg = $&reset_margin"
+
 * the lower -3 dB point, where the hold gain rises through midband less 3 dB
 let corner_db = hold_gain_db - 3.0103
 meas ac hp_corner_hz when hold_db=$&corner_db rise=1

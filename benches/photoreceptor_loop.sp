@@ -34,6 +34,18 @@ let response = mag(v(vph))
 let peaking = db(vecmax(response) / response[0])
 echo "peaking_db = $&peaking"
 
+* PHASE MARGIN
+* The loop runs wholly inside the cell, so it cannot be broken from outside. With no path around the
+* loop, the closed-loop response is H0*T/(1 + T), so T = H/(H0 - H) with H0 its low-frequency value.
+* H0 is raised by 1e-9 so the first point does not divide by zero.
+let loop_gain = v(vph) / (v(vph)[0] * (1 + 1e-9) - v(vph))
+let loop_mag = mag(loop_gain)
+let loop_phase = 180 / pi * cph(loop_gain)
+meas ac unity_hz when loop_mag=1 fall=1
+meas ac unity_phase find loop_phase at=unity_hz
+let phase_margin = 180 + unity_phase
+echo "phase_margin_deg = $&phase_margin"
+
 * CLAMP GAIN
 * From pd to vph with pd driven, so device probes are not needed and the figure holds on an extracted
 * netlist. It counts the feedback transistor's source conductance at vph, about 1% of the load's.

@@ -33,8 +33,8 @@ bench that instantiates the pixel simulated the flat extraction of the drawn cor
 coupling between its leaves, and the benches that chain leaves simulated the extracted leaves. The
 adaptation cell (block 5, shared by the array and not drawn) and the request receivers of the
 periphery stay schematics, which is why signoff marks most rows "met on the schematic". The
-schematic column comes from `make schematic` (runs/schematic.md) on the same circuits. The Python
-model does not exist yet. The open items are listed in `signoff/pending`.
+schematic column comes from `make schematic` (runs/schematic.md) on the same circuits.
+`signoff/pending` lists no open item.
 
 | row | limit | tt, extracted | worst, extracted | worst, schematic |
 |---|---|---|---|---|
@@ -52,13 +52,18 @@ model does not exist yet. The open items are listed in `signoff/pending`.
 | ramp_on, ramp_off at 20 pA, 2 nA and 20 nA | 3 to 9 events | 4 to 5 | 4 to 6 | 4 to 6 |
 | ramp_wrong | none | 0 | 0 | 0 |
 | threshold_slope_on, threshold_slope_off | 0.9 to 1.1 | 1.014, 1.034 | | 1.000, 1.027 (tt) |
-| photoreceptor_peaking at 20 pA to 20 nA | at most 1 dB | 0 to 0.14 dB | 0.38 dB (ss_cold, 20 nA) | 0.29 dB (ss_cold, 20 nA) |
+| photoreceptor_peaking at 20 pA to 20 nA | at most 1 dB | 0 to 0.21 dB | 0.38 dB (ss_cold, 20 nA) | 0.29 dB (ss_cold, 20 nA) |
 | differencing_reset_peaking | at most 1 dB | 0.61 dB | 0.73 dB (ff_hot) | 0.26 dB (ff_hot) |
 | differencing_hold_peaking | at most 1 dB | 0.0005 dB | 0.0008 dB (ss_hot) | 0.0006 dB (ss_hot) |
 | adaptation_corner | at most 0.1 Hz | 0.043 Hz | 0.057 Hz (ff_hot) | 0.057 Hz (ff_hot) |
 | adaptation_peaking | at most 1 dB | 0 dB | 0 dB | |
 | startup_settle | at most 100 ms | 5.9 ms | 6.4 ms (ff_hot) | 5.1 ms (ff_hot), from the bench before its transient started cold (runs/schematic.md) |
 | startup_stuck | none | 0 | 0 | |
+| model_threshold, model ON threshold against the transistors at tt | at most 10% | 2.4% (model against the extracted core) | | |
+| aer_rx_failures, aer_rx_unknown, self-checking testbench and reset test in Icarus | none | 0, 0 | | |
+| aer_rx_violations, after the stock flow | none | 0 | | |
+| aer_rx_setup_slow, aer_rx_hold_slow, 10 MHz, 5% derate | at least 0 ns | 9.68, 0.364 ns | | |
+| aer_rx_setup_fast, aer_rx_hold_fast | at least 0 ns | 9.87, 0.118 ns | | |
 
 Rows of the project's own, from the design review:
 
@@ -74,6 +79,10 @@ Rows of the project's own, from the design review:
 | reset_kick, vdiff excursion after one reset at 20 pA | at most 0.05 | 0.0024 | 0.0029 (ff_hot) | 0.0036 (ff_hot) |
 | reset_kick_requests | none | 0 | 0 | |
 | hold_anchor_offset_cold, hold_anchor_corner_cold, at ss and sf, 3.6 V, 0 C (signoff/crossed.toml) | within 50 mV, at most 0.3 Hz | | 38.1 mV, 0.012 Hz | |
+| photoreceptor_phase_margin at 20 pA to 20 nA | at least 45 deg | 60.5 deg (20 nA) | 58.7 deg (ss_cold, 20 nA) | |
+| differencing_reset_phase_margin | at least 45 deg | 56.0 deg | 55.0 deg (ff_hot) | |
+| adaptation_phase_margin_1, adaptation_phase_margin_2 (schematic cell) | at least 45 deg | 90.0, 90.0 deg | 90.0, 90.0 deg | |
+| adaptation_fanout, pixels on one adaptation cell (schematic cell, extracted leaves) | at least 4 | 4 | 4 | |
 
 The threshold sigma runs on the extracted core, which is no easier than the schematics that the
 specification names. `make threshold-cold` gives 0.0074 (ON) and 0.0067 (OFF) over the same 30
@@ -116,6 +125,57 @@ at 200 pA above it, so the pixel stays within 20 pA to 20 nA.
 
 No circuit remedy is in this design. Global adaptation of the pixel's own operating point, as in
 the source paper, would widen it.
+
+## Model, error budget and datasheet
+
+The datasheet, `doc/datasheet.md`, gives the pins, operating conditions, bias settings, the
+electrical table over the corners, each feedback loop's phase margin at each corner, the error
+budget, the model's figures and curves, and the periphery's duties. `make datasheet` writes its
+tables from the last sign-off run of the channel and its plots from the records under `runs/`.
+
+- The model (`tools/model.py`) maps a log-intensity waveform to ON and OFF events with the
+  photoreceptor's two poles (the first proportional to the photocurrent), a pole for the
+  preamplifier and the held differencing stage, A_T, the reset and comparator offsets, the
+  comparator latency, the refractory time, the floating node's leakage drift and seeded noise from
+  the .noise spectrum. Its command bench (`tools/model_bench.py`) measures each parameter on the
+  transistors at the corner and compares the model's ON threshold with the extracted core's on the
+  same ramp: 2.4% apart at tt, against the limit of 10%.
+- The model alone (`make model`, runs/model.md) gives 4 to 5.5 events per cycle of a 1.0
+  peak-to-peak sinusoid at low frequency at 20 pA, 2 nA and 20 nA. It gives no noise events in
+  60 s at any of those photocurrents, nor at 200 pA and 70 C. The floating node's leakage gives an
+  OFF event every 26.5 s at 27 C and every 4.3 s at 70 C.
+- The error budget (`make error-budget`, runs/error_budget.md) puts the front-end gain spread
+  first (0.0050), then the comparator offsets (0.0022 and 0.0019) and the differencing amplifier's
+  offset (0.0016). Their root sum of squares, 0.0057 (ON) and 0.0056 (OFF), accounts for 85% and
+  91% of the measured 30-seed sigma. The reset charge injection (9.5 mV at vdiff) is systematic: it
+  widens the ON threshold and narrows the OFF threshold by 0.006.
+- One adaptation cell holds four pixels at every corner, because buffer 2 sinks a fixed 1.5 uA
+  and each pixel returns 0.29 uA into vadc2 (see doc/failures.md).
+
+## Logic
+
+aer_rx's self-checking testbench (`tb/aer_rx_tb.sv`) runs 3300 seeded transactions against a
+transaction-level model of the four-phase handshake: ON and OFF alone and together, a second
+request joining while ack is high, requests held across reset, and counter wrap. A request that
+joins while ack is high keeps ack high until released and is not counted, because a pixel in reset
+has its pull-downs off. The reset test (`tb/aer_rx_reset_tb.sv`) fails on any unknown output after
+reset. `tools/aer_rx_flow.py` takes aer_rx through the kit's stock OpenROAD flow at 10 MHz with
+the slow and fast Liberty, then times each corner alone with a 5% derate. It scales the extracted
+RC by 1.10 at the slow corner and 0.90 at the fast one, a margin of the project's own, since the
+kit has one set of extraction rules. The request inputs are asynchronous, so they are held to a
+10 ns max-delay bound to the first synchroniser stage instead of a clocked check, and that bound
+sets the setup slack of 9.7 ns.
+
+## Planted faults
+
+Each is a patch under `tests/faults/` that the sign-off run applies to a copy of the project.
+
+| fault | slip | row that catches it |
+|---|---|---|
+| amp1_inputs_swapped | the inputs of adaptation loop 1's amplifier exchanged | adaptation_corner |
+| sense_diode_short | loop 2's reference sense diode sized 5 um long instead of 20 um, so vo is servoed 0.4 V high and A_T, a figure of the model, falls from 64 to 54 | preamp_gain |
+| rst_beside_pd | rst routed along pd in the layout script | reset_kick |
+| aer_rx_ack_early_release | aer_rx leaves its acknowledged state when either request is released, not both | aer_rx_failures |
 
 ## The drawn core
 
@@ -174,6 +234,11 @@ Runs outside CI, each recorded under `runs/` with the command that made it:
 | `make threshold-cold` | the 30-seed threshold at ss_cold (runs/threshold_cold.md) |
 | `make intrascene` | both thresholds against the pixel-to-mean photocurrent ratio at tt and ss_hot (runs/intrascene.md) |
 | `make noise-shares` | the noise of each device at 200 pA and 70 C, on the schematics (runs/noise_shares.md) |
+| `make model` | the model bench at tt and at tt with 70 C, then the model alone: events per cycle against frequency, bandwidth and latency, noise and leak events (runs/model.md) |
+| `make error-budget` | the threshold error budget from 30-seed runs of the blocks at tt (runs/error_budget.md) |
+| `make curves` | bandwidth and latency against photocurrent, the noise spectrum and the threshold samples on transistors (runs/curves.md; run `make error-budget` first) |
+| `make datasheet` | the datasheet's plots from runs/, and its electrical and loop tables from the last sign-off run of the channel |
+| `make aer-rx-sim`, `make aer-rx-flow` | aer_rx's testbench and reset test in Icarus, and its stock OpenROAD flow, by hand |
 
 `make layout` draws the core into `build/gds/` and `doc/core_layout.png`. `make tables` sweeps the
 kit's hv transistors into the gm/ID tables in `tools/tables/` (generated files, with their
@@ -209,9 +274,11 @@ loops move vo by many thresholds, so the pixel must stay in reset or it fires at
 | `cells/` | one subcircuit a file: photoreceptor, preamp, differencing, comparator, handshake, feedback_amp, req_receiver (leaves), pixel and adaptation (levels above) |
 | `layout/` | the core's gdstk script and the KLayout PCell maker it calls |
 | `rtl/` | aer_rx |
+| `tb/` | aer_rx's self-checking testbench and reset test |
+| `flow/` | aer_rx's configuration and constraints for the stock OpenROAD flow |
 | `benches/` | ngspice decks, one a bench, and the bench periphery (photodiode model, bias masters, pull-ups, level shifter, loop-back) |
 | `signoff/` | the configurations (the channel, each drawn block, the crossed-corner cases), the locked limits copied unchanged, and the open items |
-| `runs/` | records of the runs outside CI, and the crossed-corner sweep's configuration |
-| `tools/` | sizing sweeps and tables, the preamplifier operating-point script, the main-job script, the intra-scene sweep |
+| `runs/` | records of the runs outside CI, and the configurations of the crossed-corner sweep and the error budget |
+| `tools/` | sizing sweeps and tables, the preamplifier operating-point script, the main-job script, the intra-scene sweep, the model with its bench, the error budget, the datasheet's curves, plots and tables, aer_rx's bench and flow scripts |
 | `tests/` | pytest for the Python tools and the layout script, test cases, and the planted faults |
-| `doc/` | design review table, design failures, plots |
+| `doc/` | datasheet, design review table, design failures, plots |

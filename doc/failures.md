@@ -59,3 +59,9 @@ Each entry gives what failed, its cause and its fix. Attempts at a limit that is
 - The noise bench .op at ss_hot fell back to a transient op that left vdiff at a rail, because the default gmin of 1e-12 S swamps the anchor's 1e-14 S. The project runs with gmin = 1e-15.
 - The whole sign-off run then failed the threshold sigma rows: samples 8 and 16 again fell back to a transient op, after two 5 fF loads were added at the receiver outputs. The .op of the pA loops had been converging by luck of the Newton path, which any change to the matrix can move. Three option sets were tried over the 30 samples and the nominal decks: abstol = 1e-15 with pivtol = 1e-18 failed 4 samples, while noopiter, pivtol = 1e-18 and vntol = 1e-7 alone each converged all of them. The project now runs with noopiter, which starts .op with gmin stepping instead of a plain Newton step, and every one of the 30 samples converges.
 - The start-up transient's first point was computed from the sources' dc values, with the supply at 3.3 V, and converged only by ngspice's transient fallback. The run then began from that half-settled state as the supply stepped to 0 V, which is no power-up. The transient now starts with uic from every node at 0 V. Settling went from 3.2 to 5.1 ms to 4.8 to 6.4 ms over the four corners.
+- One adaptation cell holds only four pixels. With five, the replica output of loop 2 moves by more than 2 mV, because buffer 2 pulls vadc2 up against a fixed 1.5 uA sink and each pixel's stage 2 returns about 0.29 uA into that line. Loop 1's buffer has no such limit. Not changed in the circuit: the sink must be sized for the array, about three more copies of the vb_sf master for each further pixel, and the datasheet states the limit. The fanout bench guards the four pixels at every corner.
+
+## Model
+
+- A model with the photoreceptor's two poles alone gave a channel bandwidth of 2.1 MHz at 20 nA, while the transistors' response from ln I to vdiff is limited near 72 kHz at 2 nA and above by the preamplifier driving C1 and the held differencing stage. The model has a third pole for that chain, fitted from the .ac from ln I to vdiff. The model's bandwidth is now within 2% of the transistors' at 20 pA to 20 nA, and its latency at 1 nA is 1.8 us against 2.5 us.
+- The model's noise deck at 20 pA and ss_cold converged only through ngspice's transient fallback with the chain's gmin of 1e-15, which left vo 0.7 V off. That deck runs its .op with a gmin of 1e-18. The noise row itself (200 pA, 70 C) converges with 1e-15 at its three corners.

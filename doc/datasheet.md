@@ -1,0 +1,278 @@
+# davpixel-frontend datasheet
+
+davpixel-frontend is one dynamic-vision-sensor pixel channel for an event camera on IHP SG13G2,
+built from sg13_hv MOS and cap_cmim on a single 3.0 to 3.6 V supply. The photodiode current is
+turned into a logarithmic voltage by a source-driven photoreceptor with a clamp amplifier,
+amplified about 8 times by a strong-inversion preamplifier (two source-follower and
+common-source stages) and 8 times more by a capacitive differencing stage with C1/C2 = 8, which
+its own reset switch auto-zeroes after every event. Two comparators raise an ON request when the
+log intensity has risen by the ON threshold since the last reset, and an OFF request when it has
+fallen by the OFF threshold. The periphery acknowledges each request, which resets the
+differencing stage and starts a refractory delay. A bias-adaptation cell, outside the pixel, holds
+the preamplifier's operating point against the mean photocurrent.
+
+Every figure below names the run that made it and whether it comes from the model, the
+schematic or the extracted layout. "Extracted core" means the flat extraction of the drawn pixel
+core (blocks 1 to 4 with their capacitors) with the adaptation cell and the request receivers
+as schematics. Noise figures are estimates from .noise on transistors, because ngspice has no
+periodic noise analysis and its devices are silent in transient.
+
+```
+            vg_pr vb_pr   vadc1 vadc2           vref   von voff      vb_refr   ack
+              |     |       |     |              |      |   |          |        |
+ photodiode +--------------+ +-------------+ C1 +-------------+ +------------+ +------------+
+ model ---->| photoreceptor|-| preamp      |-||-| differencing|-| comparators|-| handshake  |--> req_on_n
+  (pd)      | clamp A ~ 6  | | SF-CS-SF-CS |    | 7T amplifier| | ON, OFF    | | refractory |--> req_off_n
+            +--------------+ +-------------+    | reset switch| +------------+ +------------+
+                          vph      ^     ^  vo  +-------------+ vdiff      rst <-----+
+ mean photo- +---------------------+-----+-+
+ diode ----->| adaptation: replica and two  |
+  (pdm)      | pA feedback loops, buffers   |
+             +------------------------------+
+```
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| pd | in | about 0.55 V | photodiode cathode, 20 pA to 20 nA |
+| vg_pr | bias | vdd - 1.9 V | feedback transistor gate |
+| vb_pr | bias | not connected | kept in the port list, unused by the diode-loaded clamp |
+| vadc1 | bias, current | 1.7 to 2.4 V | sources the stage-1 current from the adaptation cell |
+| vadc2 | bias, current | 0.8 to 1.0 V | sinks the stage-2 current into the adaptation cell |
+| vb_sf | bias | NMOS gate | follower current |
+| vref | bias | 1.5 V | reset level of vdiff |
+| von, voff | bias | vref - VthetaR, vref + VthetaR | ON and OFF thresholds |
+| vb_diff, vb_cmp | bias | NMOS gates | differencing amplifier and comparator currents |
+| vb_refr | bias | PMOS gate | refractory recharge current |
+| ack | in | 0 to vdd, active high | acknowledge, resets the differencing stage |
+| req_on_n, req_off_n | out, open drain | idle at vdd through the periphery's pull-up | ON and OFF requests, active low |
+| vdd, vss | supply | 3.0 to 3.6 V | |
+
+## Operating conditions
+
+| quantity | min | typ | max | unit |
+|---|---|---|---|---|
+| vdd | 3.0 | 3.3 | 3.6 | V |
+| temperature | 0 | 27 | 70 | C |
+| photocurrent | 0.02 | | 20 | nA |
+| photodiode junction capacitance | | 150 | | fF |
+| pixel-to-mean photocurrent ratio for thresholds within 0.12 to 0.32 (tt) | 1/33 | 1 | 10 | |
+| periphery logic supply vddd | 1.08 | 1.2 | 1.32 | V |
+
+The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 70 C) and ff_hot (3.6 V,
+70 C), with the passives at typ, wcs, wcs and bcs.
+
+## Bias settings
+
+Each bias line is the gate of a diode-connected master of the slave's own type, fed by the current
+below, so a corner moves the line's voltage and not the slave's current.
+
+| line | master | current into the master | slave current in the pixel |
+|---|---|---|---|
+| vg_pr | replica of the photoreceptor load (0.4u/10u PMOS, 80 nA) and feedback transistor (5u/0.5u, 2 fingers, 20 nA) | 80 nA and 20 nA | about 100 nA in the clamp load |
+| vb_sf | 2u/8u NMOS | 100 nA | 100 nA in each follower |
+| vref1 | 0.4u/20u NMOS, a copy of load 1 | 280 nA | 280 nA in stage 1 |
+| vref2 | 0.4u/10u PMOS, a copy of load 2 | 280 nA | 280 nA in stage 2 |
+| vb_diff | 0.5u/4u NMOS | 60 nA | differencing amplifier |
+| vb_cmp | 0.5u/4u NMOS | 100 nA | each comparator |
+| vb_refr | 0.3u/8u PMOS | 1 nA | refractory recharge, about 6.3 us |
+| vb_fb | 0.5u/4u NMOS | 75 pA | adaptation feedback amplifiers |
+| boost | 1u/4u NMOS | 3 uA, during start-up only | adaptation feedback amplifiers |
+| request pull-up | 0.5u/4u PMOS | 0.5 uA | one pull-up a request line |
+
+The thresholds are set once from the typical gain: VthetaR = 0.20 · A_T · UT = 0.330 V with
+A_T = 64 and UT = 25.9 mV, so von = 1.17 V and voff = 1.83 V around vref = 1.5 V, each line driven
+through 10 kOhm. The same settings hold at every corner, and the thresholds are untrimmed.
+
+## Electrical characteristics
+
+Minimum, typical and maximum over the four corners. "Extracted leaves" means benches that chain
+the drawn leaves themselves.
+
+<!-- electrical table: generated by `make datasheet` (tools/datasheet_table.py) -->
+| parameter | min | typ | max | unit | from |
+|---|---|---|---|---|---|
+| Gain from vph to vdiff at 2 nA | 62.4 | 64.2 | 65.4 | V/V | extracted core, the sign-off run of make test |
+| Preamplifier gain at the mean photocurrent | 7.85 | 8.07 | 8.23 | V/V | extracted core, the sign-off run of make test |
+| Gain of a pixel at 1/3 and 3 times the mean (tt) | 57.6 | 57.6 to 70 | 70 | V/V | extracted core, the sign-off run of make test |
+| ON threshold, VthetaR set for 0.20 at tt | 0.18 | 0.209 | 0.235 |  | extracted core, the sign-off run of make test |
+| OFF threshold, VthetaR set for 0.20 at tt | 0.176 | 0.203 | 0.229 |  | extracted core, the sign-off run of make test |
+| ON threshold sigma, 30 seeds (tt) | 0.00677 | 0.00677 | 0.00677 |  | extracted core, the sign-off run of make test |
+| OFF threshold sigma, 30 seeds (tt) | 0.00619 | 0.00619 | 0.00619 |  | extracted core, the sign-off run of make test |
+| Threshold slope against VthetaR, ON (tt) | 1.01 | 1.01 | 1.01 |  | extracted core, the sign-off run of make test |
+| Threshold slope against VthetaR, OFF (tt) | 1.03 | 1.03 | 1.03 |  | extracted core, the sign-off run of make test |
+| Latency, +0.5 step at 1 nA | 2.39 | 2.5 | 2.77 | us | extracted core, the sign-off run of make test |
+| Latency, +0.5 step at 10 nA | 1.92 | 2.08 | 2.31 | us | extracted core, the sign-off run of make test |
+| Input-referred noise, 200 pA, 70 C, 1 Hz to 1 MHz (.noise estimate) | 0.0132 | 0.0134 | 0.0135 | rms | extracted core, the sign-off run of make test |
+| Idle supply current, 20 nA, 3.3 V (tt) | 1.43 | 1.43 | 1.43 | uA | extracted core, the sign-off run of make test |
+| ON events per ramp, 20 pA to 20 nA | 4 | 4 to 5 | 5 |  | extracted core, the sign-off run of make test |
+| OFF events per ramp, 20 pA to 20 nA | 4 | 4 to 5 | 6 |  | extracted core, the sign-off run of make test |
+| Reset kick at 20 pA, in log contrast | 0.002 | 0.00244 | 0.0029 |  | extracted core, the sign-off run of make test |
+| Photoreceptor clamp gain, 200 pA, 70 C | 6.27 | 6.28 | 6.3 | V/V | extracted leaves, the sign-off run of make test |
+| Photoreceptor slope error, 20 pA to 20 nA | 1.37 | 1.78 | 2.06 | % | extracted leaves, the sign-off run of make test |
+| Photoreceptor peaking, 20 pA to 20 nA | 0 | 0 to 0.212 | 0.376 | dB | extracted leaves, the sign-off run of make test |
+| Photoreceptor phase margin, 20 pA to 20 nA | 70.5 | 72.8 | 75.2 | deg | extracted leaves, the sign-off run of make test |
+| Differencing peaking in reset | 0.515 | 0.61 | 0.726 | dB | extracted leaves, the sign-off run of make test |
+| Differencing phase margin in reset | 55 | 56 | 56.8 | deg | extracted leaves, the sign-off run of make test |
+| Differencing peaking in hold | 0.000493 | 0.000493 | 0.00076 | dB | extracted leaves, the sign-off run of make test |
+| Adaptation corner | 0.036 | 0.0433 | 0.0572 | Hz | schematic, the sign-off run of make test |
+| Adaptation peaking | 0 | 1.99e-10 | 1.65e-09 | dB | schematic, the sign-off run of make test |
+| Adaptation loop 1 phase margin | 90 | 90 | 90 | deg | schematic, the sign-off run of make test |
+| Adaptation loop 2 phase margin | 90 | 90 | 90.1 | deg | schematic, the sign-off run of make test |
+| Pixels on one adaptation cell | 4 | 4 | 4 |  | schematic and extracted leaves, the sign-off run of make test |
+| vadc1 current of one pixel | 0.323 | 0.34 | 0.355 | uA | extracted leaves, the sign-off run of make test |
+| vadc2 current of one pixel | 0.284 | 0.287 | 0.287 | uA | extracted leaves, the sign-off run of make test |
+| Start-up settling of vadc1 and vadc2 | 4.82 | 5.91 | 6.37 | ms | extracted core, the sign-off run of make test |
+| Model ON threshold against the transistors (tt) | 2.4 | 2.4 | 2.4 | % | model, the sign-off run of make test |
+<!-- end of electrical table -->
+
+## Feedback loops
+
+Each loop's phase margin comes from its closed-loop .ac response beside its peaking row. The loops
+run wholly inside their cells, so they cannot be broken from the bench. With no path around the
+loop the closed-loop response is H0 · T/(1 + T), so the benches recover the loop gain as
+T = H/(H0 - H), with H0 the response at low frequency (1 for the followers). The photoreceptor's
+margin is the worst over 20 pA to 20 nA, and it is lowest at 20 nA.
+
+<!-- loop table: generated by `make datasheet` (tools/datasheet_table.py) -->
+| loop | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Photoreceptor, 20 pA to 20 nA | 73 deg, 0.21 dB | 70 deg, 0.38 dB | 72 deg, 0.24 dB | 75 deg, 0.06 dB |
+| Differencing amplifier in reset | 56 deg, 0.61 dB | 57 deg, 0.56 dB | 57 deg, 0.51 dB | 55 deg, 0.73 dB |
+| Adaptation loop 1 | 90 deg, 0.00 dB | 90 deg, 0.00 dB | 90 deg, 0.00 dB | 90 deg, 0.00 dB |
+| Adaptation loop 2 | 90 deg, 0.00 dB | 90 deg, 0.00 dB | 90 deg, 0.00 dB | 90 deg, 0.00 dB |
+
+Worst phase margin and peaking over each loop's photocurrents and temperatures, the sign-off run of make test.
+<!-- end of loop table -->
+
+## Threshold error budget
+
+From `make error-budget` (runs/error_budget.md): 30 fixed mismatch seeds at tt on the extracted
+core, except the comparators, which run on the extracted comparator leaf. Errors are in natural-log
+contrast.
+
+| source | sigma ON | sigma OFF | systematic ON | systematic OFF |
+|---|---|---|---|---|
+| front-end gain (A_PR times preamplifier), 2.5% | 0.0050 | 0.0050 | | |
+| C1/C2, differencing gain, 0.27% | 0.0005 | 0.0005 | | |
+| comparator input offset, 3.7 and 3.2 mV | 0.0022 | 0.0019 | -0.0005 | -0.0005 |
+| differencing amplifier offset in reset, 2.7 mV | 0.0016 | 0.0016 | +0.0003 | -0.0003 |
+| reset charge injection, 9.5 mV | 0.0001 | 0.0001 | +0.0057 | -0.0057 |
+| root sum of squares | 0.0057 | 0.0056 | | |
+| measured threshold sigma | 0.0068 | 0.0062 | | |
+| rms noise, 200 pA, 70 C | 0.0134 | 0.0134 | | |
+
+The listed sources account for 85% (ON) and 91% (OFF) of the measured sigma, which is under a
+quarter of the limit of 0.03. The reset charge injection is nearly the same in every pixel. It
+widens the ON threshold and narrows the OFF threshold by about 0.006. The rms noise is twice the
+mismatch, but it is far from the thresholds (0.20 is 15 times its rms), so it gives no noise events
+(see the model below).
+
+## Model
+
+The Python model (tools/model.py) maps a log-intensity waveform to ON and OFF events. It has the
+photoreceptor's pole proportional to the photocurrent, its second pole, one pole for the
+preamplifier and the held differencing stage, the gain A_T, the reset offset and the comparator
+offsets at vdiff, the comparator latency, the refractory time, the floating node's leakage drift,
+and input-referred noise drawn with a fixed seed from the .noise spectrum. The model bench measures
+every parameter on the transistors at the same corner, then runs the model and the transistors
+(extracted core) on the same ON ramp.
+
+| figure | tt | tt at 70 C | source |
+|---|---|---|---|
+| model ON threshold against the transistors | 2.4% | 1.0% | model and extracted core, `make model` (runs/model.md) |
+| A_T | 64.2 | 64.7 | extracted core |
+| photoreceptor pole per ampere | 2.64e14 Hz/A | 2.22e14 Hz/A | extracted leaves |
+| chain pole (preamplifier and held differencing stage) | 72 kHz | 63 kHz | extracted leaves |
+| refractory time | 6.3 us | 6.3 us | extracted handshake |
+| leakage drift of vdiff | 0.012 V/s | 0.075 V/s | extracted differencing leaf |
+| input-referred noise at 200 pA | 0.0144 rms | 0.0134 rms | extracted leaves, .noise |
+
+The row model_threshold (at most 10% at tt) is judged in the sign-off run, and the electrical
+table above gives its figure.
+
+### Leak and noise events
+
+The floating node's junction leakage drifts vdiff toward the OFF threshold. With constant light
+the model gives an OFF event every 26.5 s at 27 C (0.038 per second) and every 4.3 s at 70 C (0.23
+per second), and no ON event. The input-referred noise adds no events over 60 s at 20 pA, 200 pA,
+2 nA or 20 nA at tt, or at 200 pA and 70 C: the thresholds lie 11 to 15 times its rms away. Source:
+the model, `make model` (runs/model.md).
+
+### Events per cycle
+
+A sinusoid of 0.5 in natural-log intensity (1.0 peak to peak) gives 4 to 5.5 ON and OFF events per
+cycle at low frequency at every photocurrent. At 20 pA the count halves near 3 kHz, below the
+photoreceptor's 5.3 kHz bandwidth. At 2 nA and 20 nA the chain pole near 72 kHz limits it, and
+one event per cycle remains at 30 kHz. Source: the
+model, `make model` (runs/model.md).
+
+![events per cycle](events_per_cycle.png)
+
+## Curves
+
+Bandwidth from the photocurrent to vph (extracted photoreceptor with the preamplifier as load) and
+latency from a +0.5 step to the ON request (extracted core), against photocurrent at tt, from
+`make curves` (runs/curves.md). The model's curves (dashed) are the -3 dB frequency of its two
+photoreceptor poles and its latency, from `make model` (runs/model.md). The bandwidths agree
+within 8%. The model's latency is 18 to 30% short, because it takes the comparator and request
+delay (0.18 us) from a step of 0.66 V at the comparators alone, while in the channel vdiff crosses
+the threshold with little overdrive.
+
+![bandwidth and latency](bandwidth_latency.png)
+
+The input-referred noise spectrum at 200 pA and 70 C on the extracted leaves, from `make curves`.
+Its square integrates from 1 Hz to 1 MHz to the noise row's 0.0134 rms.
+
+![noise spectrum](noise_spectrum.png)
+
+The ON and OFF thresholds of the 30 mismatch seeds at tt on the extracted core, from
+`make error-budget`.
+
+![threshold histogram](threshold_histogram.png)
+
+## Intra-scene range
+
+A pixel whose photocurrent differs from the mean that drives the adaptation cell loses
+preamplifier gain. From `make intrascene` (runs/intrascene.md, extracted core), both thresholds
+stay within 0.12 to 0.32 from a pixel-to-mean ratio of 1/33 to 10 at tt and of 1/3 to 10 at
+ss_hot. A pixel at 1/100 of the mean gives no event. The gain row for a pixel at a third and three
+times the mean is in the electrical table.
+
+## Adaptation cell
+
+One adaptation cell holds four pixels at every corner: with five, the replica output of loop 2
+moves by more than 2 mV from its one-pixel value, because its buffer sinks a fixed 1.5 uA and each
+pixel's stage 2 returns about 0.29 uA into vadc2. A larger array needs either one cell for every
+four pixels or a larger sink in buffer 2 (xsink2, 15 copies of the vb_sf master), about three
+more copies for each further pixel. Loop 1's buffer sources its current through a pass device and
+showed no limit up to the eight pixels run. The per-pixel vadc currents are in the electrical
+table. Source: the fanout bench of the sign-off run, adaptation cell as schematic with the extracted
+photoreceptor and preamplifier leaves.
+
+## Extraction losses
+
+Schematic (`make schematic`, runs/schematic.md) against the extracted core, each at its worst
+corner. Losses over 2%:
+
+| row | schematic | extracted | cause |
+|---|---|---|---|
+| differencing reset peaking | 0.26 dB | 0.73 dB | wiring on the amplifier's mirror node and on vdiff |
+| photoreceptor peaking | 0.29 dB | 0.38 dB | 7.9 fF of wiring on vph adds 13% to C_o |
+| latency at 1 nA | 2.56 us | 2.77 us | wiring in the comparators and the handshake |
+| threshold sigma | 0.0054 | 0.0068 | the extracted netlist numbers its devices afresh, so the same seeds give other draws |
+
+The gain loses 0.5% and the thresholds move by at most 2%.
+
+## Periphery duties
+
+- ack must be held high while the adaptation cell's boost is on, because the adaptation loops move
+  vo by many thresholds during start-up. The pixel leaves power-up in reset when ack is high for the
+  first 50 us.
+- ack swings 0 to vdd, active high. aer_rx drives it from vddd through an hv level shifter.
+- Each request line needs a PMOS pull-up to vdd (0.5 uA, 0.5u/4u) and about 100 fF of line. The
+  lines idle at vdd, so aer_rx sees them only through hv receivers on vddd.
+- aer_rx synchronises both requests in two flops, raises ack for a request, drops it once both
+  lines are released, and counts ON and OFF events. Its testbench, reset test and stock-flow
+  results at 10 MHz are rows of the sign-off run.
