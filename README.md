@@ -26,9 +26,8 @@ is drawn by one gdstk script, and the event receiver is synthesisable SystemVeri
 
 ## Results
 
-The figures come from the sign-off run that `make test` made in a fresh clone on 2026-12-20 (SIGNOFF
-OPEN for the channel and SIGNOFF PASS for every drawn block and for the crossed-corner cases, about
-16 minutes on 8 cores for the whole of CI). Every
+The figures come from the sign-off run that `make test` made in a fresh clone on 2026-12-21 (SIGNOFF
+PASS for every configuration in `signoff/`, 17 minutes on 8 cores for the whole of CI). Every
 bench that instantiates the pixel simulated the flat extraction of the drawn core, with the
 coupling between its leaves, and the benches that chain leaves simulated the extracted leaves. The
 adaptation cell (block 5, shared by the array and not drawn) and the request receivers of the
