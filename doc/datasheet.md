@@ -165,8 +165,8 @@ contrast.
 
 The listed sources account for 85% (ON) and 91% (OFF) of the measured sigma, which is under a
 quarter of the limit of 0.03. The reset charge injection is nearly the same in every pixel. It
-widens the ON threshold and narrows the OFF threshold by about 0.006. The rms noise is twice the
-mismatch, but it is far from the thresholds (0.20 is 15 times its rms), so it gives no noise events
+widens the ON threshold and narrows the OFF threshold by about 0.006. The rms noise is more than
+twice the mismatch, but it is far from the thresholds (0.20 is 15 times its rms), so it gives no noise events
 (see the model below).
 
 ## Model
@@ -194,19 +194,18 @@ table above gives its figure.
 
 ### Leak and noise events
 
-The floating node's junction leakage drifts vdiff toward the OFF threshold. With constant light
-the model gives an OFF event every 26.5 s at 27 C (0.038 per second) and every 4.3 s at 70 C (0.23
-per second), and no ON event. The input-referred noise adds no events over 60 s at 20 pA, 200 pA,
-2 nA or 20 nA at tt, or at 200 pA and 70 C: the thresholds lie 11 to 15 times its rms away. Source:
-the model, `make model` (runs/model.md).
+The floating node's junction leakage drifts vdiff toward the OFF threshold. From the drift alone the
+model gives an OFF event every 26.5 s at 27 C and every 4.3 s at 70 C. Its 60 s runs at constant
+light, with noise, count 2 OFF events at 27 C (at 20 pA, 200 pA, 2 nA and 20 nA alike) and 15 at
+200 pA and 70 C, and no ON event. The noise adds no events, because the thresholds lie at least
+11 times its rms away (0.018 rms at 20 pA). Source: the model, `make model` (runs/model.md).
 
 ### Events per cycle
 
 A sinusoid of 0.5 in natural-log intensity (1.0 peak to peak) gives 4 to 5.5 ON and OFF events per
 cycle at low frequency at every photocurrent. At 20 pA the count halves near 3 kHz, below the
 photoreceptor's 5.3 kHz bandwidth. At 2 nA and 20 nA the chain pole near 72 kHz limits it, and
-one event per cycle remains at 30 kHz. Source: the
-model, `make model` (runs/model.md).
+one event per cycle remains at 30 kHz. Source: the model, `make model` (runs/model.md).
 
 ![events per cycle](events_per_cycle.png)
 
