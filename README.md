@@ -33,7 +33,8 @@ coupling between its leaves, and the benches that chain leaves simulated the ext
 adaptation cell (block 5, shared by the array and not drawn) and the request receivers of the
 periphery stay schematics, which is why signoff marks most rows "met on the schematic". The
 schematic column comes from `make schematic` (runs/schematic.md) on the same circuits.
-`signoff/pending` lists no open item.
+`signoff/pending` lists no open item, and `signoff run --release` on each configuration in the
+same clone also ended in SIGNOFF PASS.
 
 | row | limit | tt, extracted | worst, extracted | worst, schematic |
 |---|---|---|---|---|
