@@ -216,7 +216,8 @@ of the specification from the benches in `benches/`, runs DRC, LVS and extractio
 blocks, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that all that
 failed is listed in `signoff/pending`. It also needs ngspice 45 with its Icarus Verilog
 co-simulation (`ivlng`), Icarus Verilog 13, KLayout with the kit's PCell library, the IHP SG13G2 kit
-under `$PDK_ROOT`, GNU make and Python 3 with numpy, scipy, matplotlib, pytest and gdstk.
+under `$PDK_ROOT`, OpenROAD-flow-scripts with its ihp-sg13g2 platform under `$FLOW_HOME` (with
+openroad and yosys), GNU make and Python 3 with numpy, scipy, matplotlib, pytest and gdstk.
 
 On a fresh machine with those tools:
 
