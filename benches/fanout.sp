@@ -57,6 +57,12 @@ repeat 8
   let line1 = i(vline1) * 1e6 / count
   let line2 = -i(vline2) * 1e6 / count
   if index eq 0
+    * With one pixel the replica must sit inside the noise bench's 50 mV anchor window, or a loop at a
+    * rail would move by nothing and pass every count.
+    if (abs(error1) gt 50) or (abs(error2) gt 50)
+      echo "the replica is more than 50 mV from its references with one pixel, so no count is driven"
+      let driven = -1
+    end
     set error1_one = $&error1
     set error2_one = $&error2
     set line1_one = $&line1
@@ -72,7 +78,7 @@ repeat 8
 end
 echo "vadc1_ua_per_pixel = $line1_one"
 echo "vadc2_ua_per_pixel = $line2_one"
-if driven eq 0
+if driven le 0
   echo "pixels_driven = 0"
 else
   let most = counts[driven - 1]
