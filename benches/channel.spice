@@ -23,7 +23,12 @@ xpixel pd vg_pr vb_pr vadc1_pixel vadc2_pixel vb_sf vref von voff vb_diff vb_cmp
 
 * ADAPTATION AND BIAS
 xadaptation pdm vg_pr vb_pr vb_sf vref1 vref2 vb_fb boost vadc1 vadc2 vdd vss adaptation
-vboost boost vss 0
+* Boost is on through .op and the first 20 us, while ack still holds the pixel in reset. The pA loops
+* then run at 10^4 times their current, so .op converges by construction rather than by the Newton
+* path, and the hold nodes keep that level within the few mV between the boosted and the idle
+* equilibria, which the loops' corner below 0.1 Hz leaves unchanged for the length of any bench.
+venable enable vss pwl(0 {vdd} 20u {vdd} 20.1u 0)
+xboost boost enable vdd vss boost_driver
 xbias_frontend vg_pr vb_pr vb_sf vref1 vref2 vdd vss bias_frontend
 xbias_backend vb_diff vb_cmp vb_refr vdd vss bias_backend
 xbias_adaptation vb_fb vdd vss bias_adaptation

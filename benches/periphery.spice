@@ -11,6 +11,30 @@ xmaster gate gate vdd vdd sg13_hv_pmos w={w} l={l}
 iref gate vss {ib}
 .ends pmaster
 
+* SEGMENTED MASTERS
+* A slave drawn as series segments is copied by a master of the same segments. A single long master
+* gives its segmented slave another current (a 0.4u/20u master put 339 nA instead of 280 nA into
+* four 0.4u/5u segments at tt).
+.subckt nmaster_two gate vdd vss ib=100n w=1u l=1u
+iref vdd gate {ib}
+xupper gate gate mid vss sg13_hv_nmos w={w} l={l}
+xlower mid gate vss vss sg13_hv_nmos w={w} l={l}
+.ends nmaster_two
+
+.subckt nmaster_four gate vdd vss ib=100n w=1u l=1u
+iref vdd gate {ib}
+xfirst gate gate mid1 vss sg13_hv_nmos w={w} l={l}
+xsecond mid1 gate mid2 vss sg13_hv_nmos w={w} l={l}
+xthird mid2 gate mid3 vss sg13_hv_nmos w={w} l={l}
+xfourth mid3 gate vss vss sg13_hv_nmos w={w} l={l}
+.ends nmaster_four
+
+.subckt pmaster_two gate vdd vss ib=100n w=1u l=1u
+xupper mid gate vdd vdd sg13_hv_pmos w={w} l={l}
+xlower gate gate mid vdd sg13_hv_pmos w={w} l={l}
+iref gate vss {ib}
+.ends pmaster_two
+
 * REQUEST LINE LOAD
 * The PMOS load pulls an idle request line to vdd; the pixel's open drain must overpower it.
 .subckt req_pullup line vbpu vdd

@@ -21,7 +21,7 @@ FIGURE = re.compile(r"^\s*([a-z][\w]*)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
 # BUDGETS
 BRANCHES = [("sf1_na", "follower 1", 100.0), ("stage1_na", "stage 1", 280.0),
             ("sf2_na", "follower 2", 100.0), ("stage2_na", "stage 2", 280.0)]
-CURRENT_TOLERANCE = 0.30
+CURRENT_TOLERANCE = 0.10
 DEVICES = ["follower1", "sink1_a", "mirror", "driver1", "load1_a", "follower2", "source2", "driver2_a", "load2_a"]
 MARGIN_MV = 100.0
 MARGIN_CORNER = "ss_cold"
@@ -115,7 +115,7 @@ def table(results, corners):
     add("vadc1 (V)", "", "vadc1_v", "{:.3f}", lambda c, v: False)
     add("vadc2 (V)", "", "vadc2_v", "{:.3f}", lambda c, v: False)
     for key, label, budget in BRANCHES:
-        add(f"{label} current (nA)", f"{budget:.0f} +/-30%", key, "{:.1f}",
+        add(f"{label} current (nA)", f"{budget:.0f} +/-{CURRENT_TOLERANCE:.0%}", key, "{:.1f}",
             lambda c, v, b=budget: abs(v / b - 1) > CURRENT_TOLERANCE)
     for device in DEVICES:
         add(f"margin {device} (mV)", f">= {MARGIN_MV:.0f} {MARGIN_CORNER}", f"margin_mv_{device}", "{:.0f}",
