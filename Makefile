@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 RUN_NAME ?= the sign-off run of make test
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl aer-rx-sim aer-rx-flow tables layout run test pytest signoff preamp-op threshold-cold crossed schematic intrascene noise-shares model error-budget curves datasheet clean
+.PHONY: all rtl aer-rx-sim aer-rx-flow tables layout run test pytest signoff preamp-op threshold-cold threshold-sweep crossed schematic intrascene noise-shares model error-budget curves datasheet clean
 
 all: rtl
 
@@ -46,6 +46,15 @@ record = { printf '%s\n\n%s\n\n' "$(1)" "Made by \`make $@\` on $$(date -u +%Y-%
 threshold-cold: rtl layout
 	$(SIGNOFF) sim signoff/davpixel.toml threshold --corner ss_cold --samples 30 -j $(JOBS) --out build/signoff/threshold_cold | tee build/signoff/threshold_cold.log
 	$(call record,# Threshold over 30 mismatch samples at ss_cold,build/signoff/threshold_cold,runs/threshold_cold.md)
+
+# The operating point must converge without a fallback at every setting and sample, and the
+# datasheet's threshold against VthetaR comes from this record.
+SWEEP := build/signoff/threshold_sweep
+
+threshold-sweep: rtl layout
+	mkdir -p build/signoff
+	$(SIGNOFF) sim signoff/davpixel.toml threshold --corner tt,ss_hot --samples 30 --at vthr=0.10,0.20,0.33,0.40,0.50 -j $(JOBS) --out $(SWEEP) | tee $(SWEEP).log
+	$(PYTHON) tools/threshold_sweep.py $(SWEEP) --made-by "make threshold-sweep" --out runs/threshold_sweep.md
 
 CROSSED_BENCHES := photoreceptor_loop preamp_alone differencing_loop comparator_alone handshake_alone adaptation_loop gain latency
 
