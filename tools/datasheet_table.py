@@ -15,6 +15,7 @@ MARKERS = {
 
 CORE = "extracted core"
 LEAVES = "extracted leaves"
+CHAIN = "extracted leaves chained with estimated wires"
 SCHEMATIC = "schematic"
 MODEL = "model against the extracted core"
 
@@ -44,7 +45,7 @@ ENTRIES = [
     ("Threshold slope against VthetaR, OFF (tt)", "threshold_slope_off", "", CORE),
     ("Latency, +0.5 step at 1 nA", "latency_1n", "us", CORE),
     ("Latency, +0.5 step at 10 nA", "latency_10n_stretch", "us", CORE),
-    ("Input-referred noise, 200 pA, 70 C, 1 Hz to 1 MHz (.noise estimate)", "noise_200p", "rms", CORE),
+    ("Input-referred noise, 200 pA, 70 C, 1 Hz to 1 MHz (.noise estimate)", "noise_200p", "rms", CHAIN),
     ("Idle supply current, 20 nA, 3.3 V (tt)", "idle_current", "uA", CORE),
     ("ON events per ramp, 20 pA to 20 nA", "ramp_on", "", CORE),
     ("OFF events per ramp, 20 pA to 20 nA", "ramp_off", "", CORE),
