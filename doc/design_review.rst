@@ -40,7 +40,7 @@ run and say whether they come from the schematic, the extracted layout or the mo
      - serious
      - No bias current absorbs the supply range. The stage currents enter and leave through the vadc
        lines, which move with vdd, process and mean light.
-     - the stage currents are set by diode masters of the loads' own type (vref1, vref2) and enter and leave through vadc1 and vadc2, which move from 1.78 to 2.35 V and 0.83 to 0.96 V over corners. tools/preamp_op.py prints every branch within 2% of its budget at all four corners; supply bench 1.32 uA at tt.
+     - the stage currents are set by diode masters of the loads' own type (vref1, vref2) and enter and leave through vadc1 and vadc2, which move from 1.78 to 2.35 V and 0.83 to 0.96 V over corners. Each master is drawn as its slave's series segments (R4-5). `make preamp-op` prints every branch within 10% of its budget at all four corners (followers 100.6 to 102.2 nA, stages 280 nA, schematic); in the channel the supply bench reads 280.6 to 281.2 nA on vadc1 and 281.5 to 281.6 nA on vadc2 at the four corners (extracted core). An earlier version of this row claimed 2% while the single long masters gave stage 1 339 nA at tt.
    * - DR-5
      - A +1.0 ramp from 20 nA exceeds a 50 nA clamp load, the clamp cuts off and the run diverges.
      - serious

@@ -65,3 +65,8 @@ Each entry gives what failed, its cause and its fix. Attempts at a limit that is
 
 - A model with the photoreceptor's two poles alone gave a channel bandwidth of 2.1 MHz at 20 nA, while the transistors' response from ln I to vdiff is limited near 72 kHz at 2 nA and above by the preamplifier driving C1 and the held differencing stage. The model has a third pole for that chain, fitted from the .ac from ln I to vdiff. The model's bandwidth is now within 2% of the transistors' at 20 pA to 20 nA, and its latency at 1 nA is 1.8 us against 2.5 us.
 - The model's noise deck at 20 pA and ss_cold converged only through ngspice's transient fallback with the chain's gmin of 1e-15, which left vo 0.7 V off. That deck runs its .op with a gmin of 1e-18. The noise row itself (200 pA, 70 C) converges with 1e-15 at its three corners.
+
+## The pixel in an array
+
+- Each bias master of the bench was a single long device while its slave in the pixel is drawn as series segments. A 0.4u/20u master put 339 nA (tt) to 355 nA into load 1's four 0.4u/5u segments against the 280 nA budget, and the followers ran at 93 nA. The masters of vb_sf, vref1, vref2 and the vg_pr replica's load are now the same segments as their slaves: stage 1 and stage 2 carry 280.6 to 281.6 nA in the channel at every corner, and the idle current at tt fell from 1.43 to 1.38 uA. The preamplifier gain fell with the stage-1 current, from 8.07 to 7.88 at tt, and the gain at 2 nA from 64.2 to 62.6 V/V.
+- At VthetaR = 0.20 V, mismatch sample 11 of the threshold bench at tt failed dynamic gmin, true gmin and source stepping and fell back to a transient op, and the pixel fired before either ramp. At 0.33 V the same sample converged: the .op of the pA adaptation loops depended on the Newton path. The channel benches now hold the adaptation cell's boost on through .op and the first 20 us, while ack still holds the pixel in reset. The loops then run at 10^4 times their idle current and .op converges by construction; all 12 samples at 0.20 V converged, with sigma 0.0047 (ON) and 0.0042 (OFF).
