@@ -48,12 +48,15 @@ threshold-cold: rtl layout
 	$(call record,# Threshold over 30 mismatch samples at ss_cold,build/signoff/threshold_cold,runs/threshold_cold.md)
 
 # The operating point must converge without a fallback at every setting and sample, and the
-# datasheet's threshold against VthetaR comes from this record.
+# datasheet's threshold against VthetaR comes from this record. The threshold rows' limits hold at
+# 0.33 V alone, so signoff's verdict on the other settings is not the sweep's: the record judges
+# each run by its fallback note and its printed thresholds, and fails on any miss.
 SWEEP := build/signoff/threshold_sweep
 
 threshold-sweep: rtl layout
 	mkdir -p build/signoff
-	$(SIGNOFF) sim signoff/davpixel.toml threshold --corner tt,ss_hot --samples 30 --at vthr=0.10,0.20,0.33,0.40,0.50 -j $(JOBS) --out $(SWEEP) | tee $(SWEEP).log
+	$(SIGNOFF) sim signoff/davpixel.toml threshold --corner tt,ss_hot --samples 30 --at vthr=0.10,0.20,0.33,0.40,0.50 -j $(JOBS) --out $(SWEEP) > $(SWEEP).log || true
+	tail -n 3 $(SWEEP).log
 	$(PYTHON) tools/threshold_sweep.py $(SWEEP) --made-by "make threshold-sweep" --out runs/threshold_sweep.md
 
 CROSSED_BENCHES := photoreceptor_loop preamp_alone differencing_loop comparator_alone handshake_alone adaptation_loop gain latency
