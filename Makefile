@@ -52,12 +52,15 @@ threshold-cold: rtl layout
 # 0.33 V alone, so signoff's verdict on the other settings is not the sweep's: the record judges
 # each run by its fallback note and its printed thresholds, and fails on any miss.
 SWEEP := build/signoff/threshold_sweep
+SWEEP_CORNERS := tt,ss_hot
+SWEEP_VTHR := 0.10,0.20,0.33,0.40,0.50
 
 threshold-sweep: rtl layout
 	mkdir -p build/signoff
-	$(SIGNOFF) sim signoff/davpixel.toml threshold --corner tt,ss_hot --samples 30 --at vthr=0.10,0.20,0.33,0.40,0.50 -j $(JOBS) --out $(SWEEP) > $(SWEEP).log || true
+	$(SIGNOFF) sim signoff/davpixel.toml threshold --corner $(SWEEP_CORNERS) --samples 30 --at vthr=$(SWEEP_VTHR) -j $(JOBS) --out $(SWEEP) > $(SWEEP).log || true
 	tail -n 3 $(SWEEP).log
-	$(PYTHON) tools/threshold_sweep.py $(SWEEP) --made-by "make threshold-sweep" --out runs/threshold_sweep.md
+	$(PYTHON) tools/threshold_sweep.py $(SWEEP) --made-by "make threshold-sweep" --out runs/threshold_sweep.md \
+	  --corners $(SWEEP_CORNERS) --vthr $(SWEEP_VTHR) --samples 30
 
 CROSSED_BENCHES := photoreceptor_loop preamp_alone differencing_loop comparator_alone handshake_alone adaptation_loop gain latency
 

@@ -82,7 +82,23 @@ def test_command_line_writes_the_record_and_fails_on_a_miss(tmp_path):
     write_run(tmp_path, "tt_vthr_0.1_sample_1", on=0.05, off=0.06)
     write_run(tmp_path, "tt_vthr_0.1_sample_2", on=0.07, fallback=True)
     out = tmp_path / "record.md"
-    assert threshold_sweep.main([str(tmp_path), "--made-by", "make threshold-sweep", "--out", str(out)]) == 1
+    asked = ["--corners", "tt", "--vthr", "0.1", "--samples", "2"]
+    assert threshold_sweep.main([str(tmp_path), "--made-by", "make threshold-sweep", "--out", str(out), *asked]) == 1
     assert "make threshold-sweep" in out.read_text()
     with pytest.raises(SystemExit):
-        threshold_sweep.main([str(tmp_path / "none"), "--made-by", "x", "--out", str(out)])
+        threshold_sweep.main([str(tmp_path / "none"), "--made-by", "x", "--out", str(out), *asked])
+
+
+def test_a_point_short_of_samples_or_absent_is_a_miss(tmp_path):
+    write_run(tmp_path, "tt_vthr_0.1_sample_1", on=0.05, off=0.06)
+    write_run(tmp_path, "tt_vthr_0.1_sample_2", on=0.05, off=0.06)
+    out = tmp_path / "record.md"
+    whole = ["--corners", "tt", "--vthr", "0.1", "--samples", "2"]
+    assert threshold_sweep.main([str(tmp_path), "--made-by", "m", "--out", str(out), *whole]) == 0
+    short = ["--corners", "tt,ss_hot", "--vthr", "0.1", "--samples", "3"]
+    assert threshold_sweep.main([str(tmp_path), "--made-by", "m", "--out", str(out), *short]) == 1
+    text = out.read_text()
+    assert "tt at 0.10 V has 2 of 3 samples" in text and "ss_hot at 0.10 V has 0 of 3 samples" in text
+    with pytest.raises(SystemExit):
+        threshold_sweep.main([str(tmp_path), "--made-by", "m", "--out", str(out), "--corners", "tt",
+                              "--vthr", "low", "--samples", "2"])

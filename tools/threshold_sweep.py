@@ -64,6 +64,17 @@ def number(value, digits):
     return "-" if value is None else f"{value:.{digits}f}"
 
 
+def missing(points, corners, settings, samples):
+    """Points of the requested sweep that are absent or hold fewer samples than asked for."""
+    gaps = []
+    for corner in corners:
+        for vthr in settings:
+            found = len(points.get((corner, vthr), []))
+            if found != samples:
+                gaps.append(f"{corner} at {vthr:.2f} V has {found} of {samples} samples")
+    return gaps
+
+
 def report(points, made_by):
     lines = [
         "# Threshold against VthetaR over mismatch samples",
@@ -95,12 +106,24 @@ def main(argv=None):
     parser.add_argument("runs", type=Path, help="the --out folder of the signoff sim sweep")
     parser.add_argument("--made-by", required=True, help="the command that made the runs")
     parser.add_argument("--out", type=Path, required=True, help="the record to write")
+    parser.add_argument("--corners", required=True, help="the corners asked for, with commas")
+    parser.add_argument("--vthr", required=True, help="the VthetaR settings asked for, in volts, with commas")
+    parser.add_argument("--samples", type=int, required=True, help="mismatch samples asked for at each point")
     args = parser.parse_args(argv)
+    try:
+        corners = [c for c in args.corners.split(",") if c]
+        settings = [float(v) for v in args.vthr.split(",") if v]
+    except ValueError:
+        parser.error(f"--vthr takes numbers with commas, not {args.vthr!r}")
     try:
         points = collect(args.runs / "spec" / "threshold")
     except SweepError as error:
         sys.exit(f"threshold_sweep.py: {error}")
     text, misses = report(points, args.made_by)
+    gaps = missing(points, corners, settings, args.samples)
+    if gaps:
+        text += "Points missing from the sweep: " + "; ".join(gaps) + ".\n"
+        misses += gaps
     args.out.write_text(text)
     print(text, end="")
     return 1 if misses else 0
