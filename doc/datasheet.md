@@ -169,6 +169,24 @@ widens the ON threshold and narrows the OFF threshold by about 0.006. The rms no
 twice the mismatch, but it is far from the thresholds (0.20 is 15 times its rms), so it gives no noise events
 (see the model below).
 
+## Threshold against VthetaR
+
+From `make threshold-sweep` (runs/threshold_sweep.md): the threshold bench on the extracted core
+with 30 fixed mismatch seeds at each setting of VthetaR, at tt and ss_hot. Every run converged
+without ngspice's transient fallback. The thresholds are natural-log contrast, each cell the mean
+and then the sigma.
+
+| VthetaR (V) | ON, tt | OFF, tt | ON, ss_hot | OFF, ss_hot |
+|---|---|---|---|---|
+| 0.10 | 0.072, 0.0040 | 0.060, 0.0034 | 0.064, 0.0034 | 0.054, 0.0029 |
+| 0.20 | 0.134, 0.0052 | 0.125, 0.0045 | 0.119, 0.0043 | 0.111, 0.0037 |
+| 0.33 | 0.216, 0.0071 | 0.208, 0.0063 | 0.190, 0.0056 | 0.185, 0.0051 |
+| 0.40 | 0.260, 0.0082 | 0.253, 0.0074 | 0.229, 0.0064 | 0.224, 0.0059 |
+| 0.50 | 0.323, 0.0098 | 0.316, 0.0090 | 0.285, 0.0076 | 0.280, 0.0071 |
+
+The threshold grows with VthetaR at about 1/(A_T·UT), and its sigma grows with it, because the
+front-end gain spread, the largest share of the error budget, scales the whole threshold.
+
 ## Model
 
 The Python model (tools/model.py) maps a log-intensity waveform to ON and OFF events. It has the
