@@ -1,9 +1,9 @@
 * BACK-END BIAS LINES
 * Uses nmaster and pmaster, so a deck includes benches/periphery.spice as well.
-.subckt bias_backend vb_diff vb_cmp vb_refr vdd vss irefr=1n
+.subckt bias_backend vb_diff vb_cmp vb_refr vdd vss irefr=0.6n
 xdiff vb_diff vdd vss nmaster ib=60n w=0.5u l=4u
 xcmp vb_cmp vdd vss nmaster ib=100n w=0.5u l=4u
-xrefr vb_refr vdd vss pmaster ib={irefr} w=0.3u l=8u
+xrefr vb_refr vdd vss pmaster ib={irefr} w=0.3u l=4u
 .ends bias_backend
 
 * RESET ANCHOR

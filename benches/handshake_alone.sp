@@ -7,7 +7,7 @@ handshake alone: refractory time from the fall of ack to both requests asserted 
 vsupply vdd 0 {vdd}
 vlogic vddd 0 {vddd}
 vhalf half 0 {vdd/2}
-xbias vb_diff vb_cmp vb_refr vdd 0 bias_backend irefr=1n
+xbias vb_diff vb_cmp vb_refr vdd 0 bias_backend
 
 * STIMULUS
 * Both comparator outputs stay high, so each request returns as soon as the refractory time ends.

@@ -754,115 +754,163 @@ def comparator(devices):
 
 def handshake(devices):
     # COLUMNS
-    # The reset inverters face the differencing stage on the left, the request stack the outer edge on
-    # the right. Devices that share a source or a series node overlap by their source/drain region.
-    x_inverters = 0.7         # xrst pair, then xrstb pair sharing the supply strip
-    x_refr = 3.5              # xdischarge below, xcharge above, drains on one column
-    x_requests = 5.0          # xon, xon_enable, xoff_enable, xoff in one diffusion
-    pitch_shared = 0.83       # L = 0.45 um devices overlapping by one source/drain region
+    # Two PMOS chains run along the top, their devices overlapping by their source/drain regions: the
+    # ack inverter, xset, stage 1's starved pull-up and xcharge, then stage 2's starved pull-up. Below
+    # them, from left to right: the ack inverter with xdischarge, the request stack, xrst_n with the
+    # stage-2 NMOS.
+    x_chain = 0.7
+    x_requests = 4.3
+    x_stage = 9.55            # stage 2 PMOS above, xrst_n and xrstb_n below
+    pitch = 0.83              # L = 0.45 um devices overlapping by one source/drain region
     cell_width = 12.8
 
     # ROWS
-    # NMOS are aligned at their top edge, so every gate contact between the rows clears both diffusions.
+    # NMOS are aligned at their top edge. Between the rows lie the NMOS gate contacts, a track for
+    # refr and the PMOS gate contacts.
     y_ptap = 0.27
     top_nmos = 2.2
-    y_pmos = 3.44
-    y_ntap = 4.2
-    cell_height = 5.34
+    y_nmos_gate = 2.55
+    y_refr = 3.02
+    y_pmos = 3.8
+    y_pmos_gate = y_pmos - 0.34
+    y_ntap = y_pmos + 0.76
+    cell_height = y_ntap + 1.14
 
     def gate_contact(cell, x, y):
         contact(cell, x, y, GATPOLY)
         m1_pad(cell, x, y, 0.3)
 
-    inverter_n = devices.want("nmosHV", w="0.3u", l="1u", ng="1")
-    inverter_p = devices.want("pmosHV", w="0.3u", l="1u", ng="1")
-    buffer_n = devices.want("nmosHV", w="0.3u", l="0.45u", ng="1")
-    buffer_p = devices.want("pmosHV", w="0.3u", l="0.45u", ng="1")
-    discharge = devices.want("nmosHV", w="0.6u", l="0.45u", ng="1")
-    charge = devices.want("pmosHV", w="0.3u", l="8u", ng="1")
+    short_n = devices.want("nmosHV", w="0.3u", l="0.45u", ng="1")
+    short_p = devices.want("pmosHV", w="0.3u", l="0.45u", ng="1")
+    trip_n = devices.want("nmosHV", w="0.3u", l="1u", ng="1")
+    limit_p = devices.want("pmosHV", w="0.3u", l="1u", ng="1")
+    charge = devices.want("pmosHV", w="0.3u", l="4u", ng="1")
     request = devices.want("nmosHV", w="1u", l="0.45u", ng="1")
     ptap = devices.want("ptap1", w="11.8u", l="0.3u")
     ntap = devices.want("ntap1", w="11.56u", l="0.52u")
     devices.make()
 
     cell = gdstk.Cell("handshake")
-    buffer_x = x_inverters + 1.38                 # xrstb overlaps the supply region of xrst
-    rst_x = x_inverters + 0.15
-    supply_x = x_inverters + 1.53
-    rst_n_x = buffer_x + 0.98
-    refr_x = x_refr + 0.15
-    y_inverter_n = top_nmos - 0.3
 
-    # DEVICES
-    place(cell, devices[inverter_n], x_inverters, y_inverter_n)          # xrst_n
-    place(cell, devices[buffer_n], buffer_x, y_inverter_n)                # xrstb_n
-    place(cell, devices[inverter_p], x_inverters, y_pmos)                 # xrst_p
-    place(cell, devices[buffer_p], buffer_x, y_pmos)                      # xrstb_p
-    place(cell, devices[discharge], x_refr, top_nmos - 0.6)               # xdischarge
-    place(cell, devices[charge], x_refr, y_pmos)                          # xcharge
-    for index in range(4):                                                # xon, xon_enable, xoff_enable, xoff
-        place(cell, devices[request], x_requests + index * pitch_shared, top_nmos - 1.0)
+    # PMOS CHAINS
+    # Strips of the first chain, left to right: ackb, vdd, rst, hold, vdd, refr. The second chain's are
+    # vdd, hold2 and rst_n.
+    strip = [x_chain + 0.15]
+    for length in (0.45, 0.45, 0.45, 1.0, 4.0):
+        strip.append(strip[-1] + length + 0.38)
+    gate = [x + 0.19 for x in strip[:-1]]            # left edge of each gate
+    for x, device in zip(gate, (short_p, short_p, short_p, limit_p, charge)):
+        place(cell, devices[device], x - 0.34, y_pmos)   # xack_p, xset, xhold, xlimit, xcharge
+    place(cell, devices[limit_p], x_stage, y_pmos)                         # xbuffer_limit
+    place(cell, devices[short_p], x_stage + 1.38, y_pmos)                  # xrstb_p
+    ackb_x, vdd1_x, rst_x, hold_x, vdd2_x, refr_x = strip
+    vdd3_x, hold2_x, rst_n_x = x_stage + 0.15, x_stage + 1.53, x_stage + 2.36
+
+    # NMOS
+    place(cell, devices[short_n], x_chain, top_nmos - 0.3)                 # xack_n
+    place(cell, devices[short_n], x_chain + pitch, top_nmos - 0.3)         # xdischarge
+    place(cell, devices[trip_n], x_stage, top_nmos - 0.3)                  # xrst_n
+    place(cell, devices[short_n], x_stage + 1.38, top_nmos - 0.3)          # xrstb_n
+    for index in range(4):                                                 # xon, xon_enable, xoff_enable, xoff
+        place(cell, devices[request], x_requests + index * pitch, top_nmos - 1.0)
     place(cell, devices[ptap], 0.5, y_ptap)
     place(cell, devices[ntap], 0.62, y_ntap)
+    discharge_refr_x = x_chain + 2 * pitch + 0.15
+    stage_rst_x = x_stage + 0.15
+    stage_vss_x = x_stage + 1.53
 
     # WELL, IMPLANT AND THICK OXIDE
     rect(cell, NWELL, 0, y_pmos - 0.62, cell_width, cell_height)
-    rect(cell, PSD, x_inverters - 0.18, y_pmos - 0.4, x_refr + 8.86, y_pmos + 0.7)
+    rect(cell, PSD, x_chain - 0.18, y_pmos - 0.4, rst_n_x + 0.33, y_pmos + 0.7)
     rect(cell, THICKOX, 0, 0, cell_width, cell_height)
 
     # RAILS
     pin(cell, 1, "vss", 0, 0, cell_width, y_ptap + 0.35)
     pin(cell, 1, "vdd", 0, y_ntap - 0.05, cell_width, cell_height)
-    request_vss_x = x_requests + 2 * pitch_shared + 0.15
-    for x, y in ((supply_x, y_inverter_n), (x_refr + 0.98, top_nmos - 0.6), (request_vss_x, top_nmos - 1.0)):
-        wire(cell, 1, [(x, y_ptap), (x, y + 0.15)])
-    for x in (supply_x, x_refr + 8.53):
+    request_vss_x = x_requests + 2 * pitch + 0.15
+    for x, bottom in ((x_chain + pitch + 0.15, top_nmos - 0.3), (request_vss_x, top_nmos - 1.0),
+                      (stage_vss_x, top_nmos - 0.3)):
+        wire(cell, 1, [(x, y_ptap), (x, bottom + 0.15)])
+    for x in (vdd1_x, vdd2_x, vdd3_x):
         wire(cell, 1, [(x, y_pmos + 0.15), (x, y_ntap)])
+    for x in (hold_x, hold2_x, rst_x):
+        m1_pad(cell, x, y_pmos + 0.15)
 
-    # INVERTER GATES, POLY FROM NMOS TO PMOS
-    for left, length in ((x_inverters + 0.34, 1.0), (buffer_x + 0.34, 0.45)):
-        rect(cell, GATPOLY, left, top_nmos + 0.18, left + length, y_pmos - 0.18)
+    # ACK, ONE POLY FOR BOTH INVERTER GATES, BAR UNDER XDISCHARGE
+    ack_x = gate[0] + 0.225
+    rect(cell, GATPOLY, gate[0], top_nmos + 0.18, gate[0] + 0.45, y_pmos - 0.18)
+    rect(cell, GATPOLY, gate[0], top_nmos - 0.7, x_chain + pitch + 0.79, top_nmos - 0.48)
+    contact(cell, ack_x, y_nmos_gate, GATPOLY)
+    m1_pad(cell, ack_x, y_nmos_gate, 0.3)
+    via(cell, ack_x, y_nmos_gate, 1, 2)
+    wire(cell, 2, [(0.25, y_nmos_gate), (ack_x, y_nmos_gate)])
+    pin(cell, 2, "ack", 0.15, y_nmos_gate - 0.15, 0.6, y_nmos_gate + 0.15)
 
-    # RST
-    rst_gate = (buffer_x + 0.565, top_nmos + 0.3)
-    wire(cell, 1, [(rst_x, y_inverter_n), (rst_x, y_pmos + 0.3)])
-    contact(cell, *rst_gate, GATPOLY)
-    wire(cell, 1, [(rst_x, rst_gate[1]), rst_gate])
-    via(cell, rst_x, rst_gate[1], 1, 2)
-    pin(cell, 2, "rst", 0.15, rst_gate[1] - 0.15, rst_x + 0.145, rst_gate[1] + 0.15)
+    # ACKB TO XSET
+    wire(cell, 1, [(ackb_x, top_nmos - 0.15), (ackb_x, y_pmos + 0.15)])
+    set_x = gate[1] + 0.225
+    rect(cell, GATPOLY, gate[1], y_pmos_gate, gate[1] + 0.45, y_pmos)
+    gate_contact(cell, set_x, y_pmos_gate)
+    wire(cell, 1, [(ackb_x, y_pmos_gate), (set_x, y_pmos_gate)])
 
     # REFR
-    refr_gate = (x_inverters + 0.84, y_pmos - 0.34)
-    contact(cell, *refr_gate, GATPOLY)
-    wire(cell, 1, [refr_gate, (refr_x, refr_gate[1])])
-    wire(cell, 1, [(refr_x, top_nmos - 0.6), (refr_x, y_pmos + 0.3)])
+    # xdischarge's drain, the gates of xhold and xrst_n, and the drain of xcharge, along one Metal1
+    # track between the contact rows.
+    hold_gate_x = gate[2] + 0.225
+    trip_gate_x = x_stage + 0.84
+    wire(cell, 1, [(discharge_refr_x, top_nmos - 0.15), (discharge_refr_x, y_refr), (trip_gate_x, y_refr),
+                   (trip_gate_x, y_nmos_gate)])
+    rect(cell, GATPOLY, gate[2], y_pmos_gate, gate[2] + 0.45, y_pmos)
+    gate_contact(cell, hold_gate_x, y_pmos_gate)
+    wire(cell, 1, [(hold_gate_x, y_refr), (hold_gate_x, y_pmos_gate)])
+    rect(cell, GATPOLY, x_stage + 0.34, top_nmos, x_stage + 1.34, y_nmos_gate + 0.15)
+    gate_contact(cell, trip_gate_x, y_nmos_gate)
+    wire(cell, 1, [(refr_x, y_refr), (refr_x, y_pmos + 0.15)])
 
-    # RST_N, ON METAL2 OVER THE REFR WIRING
-    request_gate_y = top_nmos + 0.4
-    enable_x = x_requests + 2 * pitch_shared + 0.15
-    for y in (y_inverter_n + 0.15, y_pmos + 0.15):
-        m1_pad(cell, rst_n_x, y)
-        via(cell, rst_n_x, y, 1, 2)
-    wire(cell, 2, [(rst_n_x, y_inverter_n + 0.15), (rst_n_x, y_pmos + 0.15)])
-    wire(cell, 2, [(rst_n_x, request_gate_y), (enable_x, request_gate_y)])
-    rect(cell, GATPOLY, x_requests + pitch_shared + 0.34, top_nmos + 0.07,
-         x_requests + 2 * pitch_shared + 0.79, request_gate_y + 0.15)
-    gate_contact(cell, enable_x, request_gate_y)
-    via(cell, enable_x, request_gate_y, 1, 2)
+    # VB_REFR
+    # Poly bars under the vdd and refr strips join the gates of xlimit, xcharge and xbuffer_limit.
+    rect(cell, GATPOLY, gate[3] + 0.5, y_pmos_gate - 0.15, gate[4] + 0.5, y_pmos - 0.07)
+    rect(cell, GATPOLY, gate[4] + 3.5, y_pmos - 0.27, x_stage + 0.84, y_pmos - 0.07)
+    gate_contact(cell, vdd2_x, y_pmos_gate)
+    via(cell, vdd2_x, y_pmos_gate, 1, 2)
+    bias_y = y_pmos_gate - 0.06
+    wire(cell, 2, [(0.25, bias_y), (vdd2_x, bias_y)])
+    pin(cell, 2, "vb_refr", 0.15, bias_y - 0.15, 0.6, bias_y + 0.15)
 
-    # ACK, POLY LED LEFT UNDER XDISCHARGE
-    ack_gate = (x_refr - 0.2, top_nmos - 1.0)
-    rect(cell, GATPOLY, ack_gate[0] - 0.15, ack_gate[1] - 0.15, x_refr + 0.79, ack_gate[1] + 0.15)
-    rect(cell, GATPOLY, x_refr + 0.34, ack_gate[1], x_refr + 0.79, top_nmos - 0.6)
-    gate_contact(cell, *ack_gate)
-    via(cell, *ack_gate, 1, 2)
-    wire(cell, 2, [(0.25, ack_gate[1]), ack_gate])
-    pin(cell, 2, "ack", 0.15, ack_gate[1] - 0.15, 0.6, ack_gate[1] + 0.15)
+    # RST
+    # From xset and xhold at the left along Metal3 over the chain, down on Metal2 to xrst_n, and on to
+    # the one poly that gates xrstb_n and xrstb_p.
+    rst_y = y_pmos + 0.15
+    stack(cell, rst_x, rst_y, 1, 3)
+    wire(cell, 3, [(0.4, rst_y), (stage_rst_x, rst_y)])
+    pin(cell, 2, "rst", 0.15, rst_y - 0.15, 0.65, rst_y + 0.15)
+    via(cell, 0.4, rst_y, 2, 3)
+    stack(cell, stage_rst_x, rst_y, 2, 3)
+    wire(cell, 2, [(stage_rst_x, rst_y), (stage_rst_x, y_nmos_gate)])
+    wire(cell, 1, [(stage_rst_x, top_nmos - 0.15), (stage_rst_x, y_nmos_gate)])
+    via(cell, stage_rst_x, y_nmos_gate, 1, 2)
+    buffer_gate = x_stage + 1.38 + 0.34
+    rect(cell, GATPOLY, buffer_gate, top_nmos + 0.18, buffer_gate + 0.45, y_pmos - 0.18)
+    buffer_x = buffer_gate + 0.225
+    gate_contact(cell, buffer_x, y_nmos_gate)
+    via(cell, buffer_x, y_nmos_gate, 1, 2)
+    wire(cell, 2, [(stage_rst_x, y_nmos_gate), (buffer_x, y_nmos_gate)])
+
+    # RST_N, ON METAL3 FROM STAGE 2 BACK TO THE REQUEST ENABLES
+    wire(cell, 1, [(rst_n_x, top_nmos - 0.15), (rst_n_x, y_pmos + 0.15)])
+    enable_x = request_vss_x
+    enable_y = top_nmos + 0.4
+    rst_n_y = y_pmos_gate - 0.06
+    stack(cell, rst_n_x, rst_n_y, 1, 3)
+    wire(cell, 3, [(rst_n_x, rst_n_y), (enable_x, rst_n_y), (enable_x, enable_y)])
+    rect(cell, GATPOLY, x_requests + pitch + 0.34, top_nmos + 0.07, x_requests + 2 * pitch + 0.79, enable_y + 0.15)
+    gate_contact(cell, enable_x, enable_y)
+    stack(cell, enable_x, enable_y, 1, 3)
 
     # ON AND OFF, CONTACTS UNDER THE REQUEST STACK
     input_y = top_nmos - 1.24
     for name, index in (("on", 0), ("off", 3)):
-        x = x_requests + index * pitch_shared + 0.565
+        x = x_requests + index * pitch + 0.565
         rect(cell, GATPOLY, x - 0.15, input_y, x + 0.15, top_nmos - 1.0)
         gate_contact(cell, x, input_y)
         via(cell, x, input_y, 1, 2)
@@ -870,19 +918,10 @@ def handshake(devices):
 
     # REQUEST LINES TO THE OUTER EDGE
     for name, index, y in (("req_on_n", 0, top_nmos - 0.15), ("req_off_n", 4, top_nmos - 0.7)):
-        x = x_requests + index * pitch_shared + 0.15
+        x = x_requests + index * pitch + 0.15
         via(cell, x, y, 1, 2)
         wire(cell, 2, [(x, y), (cell_width - 0.25, y)])
         pin(cell, 2, name, cell_width - 0.6, y - 0.15, cell_width - 0.15, y + 0.15)
-
-    # VB_REFR
-    bias_x = x_refr + 6.0
-    bias_y = y_pmos - 0.34
-    rect(cell, GATPOLY, bias_x - 0.15, bias_y, bias_x + 0.15, y_pmos)
-    gate_contact(cell, bias_x, bias_y)
-    via(cell, bias_x, bias_y, 1, 2)
-    wire(cell, 2, [(bias_x, bias_y), (bias_x, cell_height - 0.25)])
-    pin(cell, 2, "vb_refr", bias_x - 0.15, cell_height - 0.75, bias_x + 0.15, cell_height - 0.15)
     return cell
 
 
@@ -942,7 +981,8 @@ def pixel(leaves):
     diff = Placed(cell, leaves["differencing"], 0, 0)
     cmp_off = Placed(cell, leaves["comparator"], 0, -14.36)
     cmp_on = Placed(cell, leaves["comparator"], 6.7, -14.36)
-    hand = Placed(cell, leaves["handshake"], 0.3, -19.7, flip=True)
+    (_, hand_bottom), (_, hand_top) = leaves["handshake"].bounding_box()
+    hand = Placed(cell, leaves["handshake"], 0.3, -14.36 - (hand_top - hand_bottom), flip=True)
     photo = Placed(cell, leaves["photoreceptor"], 16.4, -9.9)
     pre = Placed(cell, leaves["preamp"], 27.3, -20.0)
 

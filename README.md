@@ -203,7 +203,7 @@ of dummies) take 25.2 um square and the Miller capacitor a column of its own.
 | signoff/preamp.toml | preamp | gain from vph to vo, at least 7.0 V/V | 8.12 | 7.90 | 8.29 |
 | signoff/differencing.toml | differencing | reset peaking, at most 1 dB | 0.60 dB | 0.55 dB | 0.72 dB |
 | signoff/comparator.toml | comparator | trip point against inn at 1.17 and 1.83 V, within 3 mV | 0.12, 0.11 mV | 0.12, 0.11 mV | 0.11, 0.10 mV |
-| signoff/handshake.toml | handshake | refractory time at 1 nA, 3 to 10 us | 6.57 us | 5.93 us | 7.23 us |
+| signoff/handshake.toml | handshake | refractory time at 0.6 nA, 3 to 10 us | 5.47 us | 5.70 us | 5.28 us |
 | signoff/pixel.toml | pixel | gain at 2 nA, at least 50 V/V | 64.2 | 62.4 | 65.4 |
 
 Each of these is of kind analog: zero DRC errors in the kit's KLayout deck, an LVS match by Magic
@@ -258,7 +258,7 @@ currents and saturation margins at the four corners.
 | vb_sf | bias | NMOS gate | follower current, 100 nA |
 | vref, von, voff | bias | 1.5 V, vref - 0.33 V, vref + 0.33 V | reset level and thresholds |
 | vb_diff, vb_cmp | bias | NMOS gates | 60 nA and 100 nA units |
-| vb_refr | bias | PMOS gate | refractory recharge, about 6.5 us at 1 nA on the drawn handshake |
+| vb_refr | bias | PMOS gate | refractory recharge and the current limit of each handshake stage, about 5.5 us at 0.6 nA on the drawn handshake |
 | ack | in | 0 to vdd, active high | acknowledge, resets the differencing stage; the periphery must hold it high while the adaptation cell's boost is on |
 | req_on_n, req_off_n | out, open drain | idle at vdd, pulled up in the periphery | ON and OFF requests, active low |
 | vdd, vss | supply | 3.0 to 3.6 V | |

@@ -76,7 +76,7 @@ below, so a corner moves the line's voltage and not the slave's current.
 | vref2 | 0.4u/10u PMOS, a copy of load 2 | 280 nA | 280 nA in stage 2 |
 | vb_diff | 0.5u/4u NMOS | 60 nA | differencing amplifier |
 | vb_cmp | 0.5u/4u NMOS | 100 nA | each comparator |
-| vb_refr | 0.3u/8u PMOS | 1 nA | refractory recharge, about 6.3 us |
+| vb_refr | 0.3u/4u PMOS | 0.6 nA | refractory recharge and the current limit of each handshake stage, about 5.5 us |
 | vb_fb | 0.5u/4u NMOS | 75 pA | adaptation feedback amplifiers |
 | boost | 1u/4u NMOS | 3 uA, during start-up only | adaptation feedback amplifiers |
 | request pull-up | 0.5u/4u PMOS | 0.5 uA | one pull-up a request line |
