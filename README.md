@@ -175,6 +175,7 @@ Each is a patch under `tests/faults/` that the sign-off run applies to a copy of
 | amp1_inputs_swapped | the inputs of adaptation loop 1's amplifier exchanged | adaptation_corner |
 | sense_diode_short | loop 2's reference sense diode sized 5 um long instead of 20 um, so vo is servoed 0.4 V high and A_T, a figure of the model, falls from 64 to 54 | preamp_gain |
 | rst_beside_pd | rst routed along pd in the layout script | reset_kick |
+| handshake_limit_full_current | the handshake's stage-1 current limit gated by vss instead of vb_refr, in the schematic and the layout script | event_charge |
 | aer_rx_ack_early_release | aer_rx leaves its acknowledged state when either request is released, not both | aer_rx_failures |
 
 ## The drawn core
