@@ -1,14 +1,18 @@
-fanout: pixels on one adaptation cell's vadc lines at the mean photocurrent
+fanout: pixels that one adaptation cell drives at the mean, and the whole array at a tenth of the mean
 .include benches/photodiode.spice
 .include benches/periphery.spice
 .include benches/bias_frontend.spice
 .include benches/bias_adaptation.spice
+.include benches/array_load.spice
 .include cells/adaptation.spice
 
-.options itl1=500 gmin=1e-18
+* Each gmin step of .op may take up to itl2 Newton iterations. The default of 50 let .op fall back to a
+* transient op, which cannot settle the pA loops, at some counts at tt.
+.options itl1=500 itl2=200 gmin=1e-18
 
 .param iph_mean=2n
-.param pixels=1
+.param copies=1
+.param ratio=1
 
 vsupply vdd 0 {vdd}
 vmean mean 0 0
@@ -19,37 +23,33 @@ vboost boost 0 0
 xadaptation pdm vg_pr vb_pr vb_sf vref1 vref2 vb_fb boost vadc1 vadc2 vdd 0 adaptation
 
 * PIXEL LOAD
-* Eight pixel front ends at the mean photocurrent. Each reaches the lines through a resistor that is
-* 1 ohm while the pixel counts and 1 TOhm while it does not, so one netlist serves every count.
-.subckt front_end vg_pr vb_pr vb_sf vadc1 vadc2 vdd vss rank=1
-xphotodiode pd dark vss photodiode iph={iph_mean}
-vdark dark vss 0
-xphotoreceptor pd vph vg_pr vb_pr vdd vss photoreceptor
-xpreamp vph vo1 vo tap1 tap2 vb_sf vdd vss preamp
-rtap1 vadc1 tap1 {pixels >= rank ? 1 : 1e12}
-rtap2 vadc2 tap2 {pixels >= rank ? 1 : 1e12}
-.ends front_end
 vline1 vadc1 vadc1_pixels 0
 vline2 vadc2 vadc2_pixels 0
-xpixel1 vg_pr vb_pr vb_sf vadc1_pixels vadc2_pixels vdd 0 front_end rank=1
-xpixel2 vg_pr vb_pr vb_sf vadc1_pixels vadc2_pixels vdd 0 front_end rank=2
-xpixel3 vg_pr vb_pr vb_sf vadc1_pixels vadc2_pixels vdd 0 front_end rank=3
-xpixel4 vg_pr vb_pr vb_sf vadc1_pixels vadc2_pixels vdd 0 front_end rank=4
-xpixel5 vg_pr vb_pr vb_sf vadc1_pixels vadc2_pixels vdd 0 front_end rank=5
-xpixel6 vg_pr vb_pr vb_sf vadc1_pixels vadc2_pixels vdd 0 front_end rank=6
-xpixel7 vg_pr vb_pr vb_sf vadc1_pixels vadc2_pixels vdd 0 front_end rank=7
-xpixel8 vg_pr vb_pr vb_sf vadc1_pixels vadc2_pixels vdd 0 front_end rank=8
+xarray vg_pr vb_pr vb_sf vadc1_pixels vadc2_pixels vdd 0 array_load copies={copies} iph={iph_mean*ratio}
 
 .control
 * The replica must hold its outputs at the references while the pixels load the lines. A buffer out of
-* current shows as a growing replica error. A count is driven while neither error has moved by more
-* than 2 mV from its value with one pixel, which keeps the loops' own offset out of the figure.
-let counts = vector(8) + 1
+* current shows as a growing replica error, and a load counts as held while neither error has moved by
+* more than 2 mV from its value with one pixel, which keeps the loops' own offset out of the figures.
+
+* FAN-OUT AT THE MEAN
+* The cell is built for 4096 pixels at a tenth of the mean, so at the mean it drives several times that.
+let counts = vector(10)
+let counts[0] = 1
+let counts[1] = 1024
+let counts[2] = 2048
+let counts[3] = 4096
+let counts[4] = 8192
+let counts[5] = 16384
+let counts[6] = 32768
+let counts[7] = 65536
+let counts[8] = 131072
+let counts[9] = 262144
 let driven = 0
 let index = 0
-repeat 8
+repeat 10
   let count = counts[index]
-  alterparam pixels = $&count
+  alterparam copies = $&count
   reset
   op
   let error1 = (v(xadaptation.vo1) - v(vref1)) * 1000
@@ -84,5 +84,47 @@ else
   let most = counts[driven - 1]
   echo "pixels_driven = $&most"
 end
+* A count that holds at the last step says only that the cell drives at least that many.
+if driven eq 10
+  echo "every count held, so pixels_driven is a lower bound"
+end
+
+* ARRAY AT A TENTH OF THE MEAN
+alterparam ratio = 0.1
+alterparam copies = 1
+reset
+op
+let one1 = (v(xadaptation.vo1) - v(vref1)) * 1000
+let one2 = (v(xadaptation.vo) - v(vref2)) * 1000
+set one1 = $&one1
+set one2 = $&one2
+alterparam copies = 4096
+reset
+op
+let array1 = (v(xadaptation.vo1) - v(vref1)) * 1000
+let array2 = (v(xadaptation.vo) - v(vref2)) * 1000
+let tenth1 = i(vline1) * 1e6 / 4096
+let tenth2 = -i(vline2) * 1e6 / 4096
+let array1_ma = i(vline1) * 1e3
+let array2_ma = -i(vline2) * 1e3
+let array_moved1_mv = abs(array1 - $one1)
+let array_moved2_mv = abs(array2 - $one2)
+let array_moved_mv = array_moved1_mv
+if array_moved2_mv gt array_moved1_mv
+  let array_moved_mv = array_moved2_mv
+end
+if (abs($one1) gt 50) or (abs($one2) gt 50)
+  echo "the replica is more than 50 mV from its references with one pixel at a tenth of the mean"
+  let array_moved_mv = 1e3
+end
+echo "one pixel at a tenth: error1_mv $one1 error2_mv $one2"
+echo "4096 pixels at a tenth: error1_mv $&array1 error2_mv $&array2"
+echo "tenth_adc1_ua_per_pixel = $&tenth1"
+echo "tenth_adc2_ua_per_pixel = $&tenth2"
+echo "array_adc1_ma = $&array1_ma"
+echo "array_adc2_ma = $&array2_ma"
+echo "array_moved1_mv = $&array_moved1_mv"
+echo "array_moved2_mv = $&array_moved2_mv"
+echo "array_moved_mv = $&array_moved_mv"
 .endc
 .end
