@@ -33,7 +33,7 @@ xarray vg_pr vb_pr vb_sf vadc1_pixels vadc2_pixels vdd 0 array_load copies={copi
 * more than 2 mV from its value with one pixel, which keeps the loops' own offset out of the figures.
 
 * FAN-OUT AT THE MEAN
-* The cell is built for 4096 pixels at a tenth of the mean, so at the mean it drives several times that.
+* The cell is built for 4096 pixels at a tenth of the mean, so at the mean it drives far more.
 let counts = vector(10)
 let counts[0] = 1
 let counts[1] = 1024

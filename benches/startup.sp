@@ -1,4 +1,4 @@
-startup: supply ramp with boost, adaptation and one pixel acknowledged through a transistor loop-back
+startup: supply ramp with boost, adaptation and one pixel acknowledged through a transistor loop-back, the rest of the array lumped
 .include benches/photodiode.spice
 .include benches/periphery.spice
 .include benches/thresholds.spice
@@ -6,18 +6,20 @@ startup: supply ramp with boost, adaptation and one pixel acknowledged through a
 .include benches/bias_backend.spice
 .include benches/bias_adaptation.spice
 .include benches/loopback.spice
+.include benches/array_load.spice
 .include cells/pixel.spice
 .include cells/adaptation.spice
 
 * The pA-level amplifiers need more Newton steps and a gmin stepping that ends far below their own
-* conductances, or .op falls back to a transient op.
-.options itl1=500 gmin=1e-18
+* conductances, or .op falls back to a transient op. itl2 bounds each gmin step.
+.options itl1=500 itl2=200 gmin=1e-18
 
 .param iph=2n
 .param ramp=100u
 .param boost_time=20m
 .param boost_end={ramp + boost_time}
 .param hold=1
+.param pixels=4096
 
 * SUPPLY, REFERENCES AND BOOST
 * Each source has a DC value for .op, which gives the final state with boost low, and a ramp for the
@@ -43,10 +45,16 @@ xmean_photodiode pdm mean 0 photodiode iph={iph}
 
 * PIXEL AND ADAPTATION
 xpixel pd vg_pr vb_pr vadc1 vadc2 vb_sf vref von voff vb_diff vb_cmp vb_refr ack req_on_n req_off_n vdd 0 pixel
-xadaptation pdm vg_pr vb_pr vb_sf vref1 vref2 vb_fb boost vadc1 vadc2 vdd 0 adaptation
+* The cell's operating-point hint is off, because uic would start its lines and hold nodes there.
+xadaptation pdm vg_pr vb_pr vb_sf vref1 vref2 vb_fb boost vadc1 vadc2 vdd 0 adaptation hint=0
 xbias_frontend vg_pr vb_pr vb_sf vref1 vref2 vdd 0 bias_frontend
 xbias_backend vb_diff vb_cmp vb_refr vdd 0 bias_backend
 xbias_adaptation vb_fb vdd 0 bias_adaptation
+
+* REST OF THE ARRAY
+* The other pixels of the array at the same light, lumped, with the lines' capacitance, so the cell
+* starts against its whole load.
+xarray vg_pr vb_pr vb_sf vadc1 vadc2 vdd 0 array_load copies={pixels - 1} iph={iph}
 
 * REQUEST LINES AND LOOP-BACK
 * The periphery holds ack high while boost is on, and in .op, so the pixel stays in reset. Otherwise

@@ -1,4 +1,4 @@
-.subckt adaptation pdm vg_pr vb_pr vb_sf vref1 vref2 vb_fb boost vadc1 vadc2 vdd vss pixels=4096
+.subckt adaptation pdm vg_pr vb_pr vb_sf vref1 vref2 vb_fb boost vadc1 vadc2 vdd vss pixels=4096 hint=1
 
 * REPLICA
 xreplica_pr pdm vph vg_pr vb_pr vdd vss photoreceptor
@@ -30,10 +30,10 @@ xin1 left1 hold1 tail1 vss sg13_hv_nmos w=2u l=2u $ gm/ID about 25 at 50 nA, loo
 xfb1 right1 shift1 tail1 vss sg13_hv_nmos w=2u l=2u $ matched to xin1
 xload1a right1 right1 vdd vdd sg13_hv_pmos w=2u l=4u $ mirror in moderate inversion, VSG near 0.7 V
 xload1b left1 right1 vdd vdd sg13_hv_pmos w=2u l=4u $ matched to xload1a
-* left1 cannot fall much below the pair's tail, about 1 V under vdd, so the pass device is sized
-* for 0.9 uA/um, 0.85 V of VSG at ss_cold, with every pixel at a tenth of the mean (0.56 uA each).
+* The pass device carries 0.9 uA/um with every pixel at a tenth of the mean (0.56 uA each). Its VSG
+* is then 0.85 V at ss_cold, which keeps left1 0.5 V above the pair's tail.
 xpass1 vadc1 left1 vdd vdd sg13_hv_pmos w=10u l=0.5u m={ceil((pixels + 1)/16)} $ 10 um for every 16 pixels
-xcomp1 left1 vadc1 cap_cmim w=26u l=26u $ 1 pF Miller, unity gain near 100 kHz with the pass device's own Cgd
+xcomp1 left1 vadc1 cap_cmim w=26u l=26u $ 1 pF Miller, with the pass device's Cgd unity gain at 30 to 70 kHz
 * The follower's gate reaches vadc1 through a zero-volt probe, where the loop bench breaks the buffer's
 * loop to measure its gain.
 vprobe1 vadc1 tap1 0
@@ -79,5 +79,6 @@ vprobe2 vadc2 tap2 0 $ as vprobe1
 * OPERATING-POINT HINT
 * Newton's method alone can leave these pA loops at a rail and fall back to a transient op, whose
 * vadc lines then drift for seconds. The hint puts it near the typical solution, tracking vdd.
-.nodeset v(hold1)={vdd-0.48} v(hold2)={vdd-0.91} v(vadc1)={vdd-1.23} v(vadc2)=0.9
+* Under uic ngspice takes a nodeset as the initial state, so a transient from 0 V sets hint=0.
+.nodeset v(hold1)={hint*(vdd-0.48)} v(hold2)={hint*(vdd-0.91)} v(vadc1)={hint*(vdd-1.23)} v(vadc2)={hint*0.9}
 .ends adaptation
