@@ -6,9 +6,7 @@ fanout: pixels that one adaptation cell drives at the mean, and the whole array 
 .include benches/array_load.spice
 .include cells/adaptation.spice
 
-* Each gmin step of .op may take up to itl2 Newton iterations. The default of 50 let .op fall back to a
-* transient op, which cannot settle the pA loops, at some counts at tt.
-.options itl1=500 itl2=200 gmin=1e-18
+.options itl1=500 gmin=1e-18
 
 .param iph_mean=2n
 .param copies=1

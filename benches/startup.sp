@@ -11,8 +11,8 @@ startup: supply ramp with boost, adaptation and one pixel acknowledged through a
 .include cells/adaptation.spice
 
 * The pA-level amplifiers need more Newton steps and a gmin stepping that ends far below their own
-* conductances, or .op falls back to a transient op. itl2 bounds each gmin step.
-.options itl1=500 itl2=200 gmin=1e-18
+* conductances, or .op falls back to a transient op.
+.options itl1=500 gmin=1e-18
 
 .param iph=2n
 .param ramp=100u

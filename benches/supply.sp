@@ -3,9 +3,9 @@ supply: idle current of the pixel at 20 nA with no stimulus, with its share of t
 .include benches/thresholds.spice
 .include benches/array_load.spice
 
-* The second cell's pA loops with the array on their lines need more Newton steps in each gmin step of
-* .op, or it falls back to a transient op.
-.options itl1=500 itl2=200
+* The second cell's pA loops with the array on their lines need more Newton steps, or .op falls back
+* to a transient op.
+.options itl1=500
 
 .param iph=20n
 .param vddd=1.2
