@@ -87,7 +87,7 @@ run and say whether they come from the schematic, the extracted layout or the mo
      - The bench's own ack pulses join aer_rx's ack on the analog side (a behavioural maximum of
        the two levels), so ack is high through .op. The start-up transient starts with uic from
        every node at 0 V, so it has no first point to fall back on.
-     - sign-off run of 2026-12-20 (extracted core): no fallback note for ramps at any corner or photocurrent. Ramps give 4 to 6 events each way with none wrong at every corner. The start-up bench's note, from the transient's first point at the sources' dc values, is gone too: its transient now starts with uic from every node at 0 V.
+     - sign-off run of 2026-12-20 (extracted core): no fallback note for ramps at any corner or photocurrent. Ramps give 4 to 6 events each way with none wrong at every corner. The start-up bench's note, from the transient's first point at the sources' dc values, is gone too. Its transient starts with uic, but until the array work the adaptation cell's .nodeset set the first state of its hold nodes and vadc lines; the cell's hint is now off in that bench, so every node starts at 0 V.
    * - R3-2
      - The floating node is on the Metal5 bottom plates, so any wire under the array couples onto
        it. At ff_hot 1 fF from rst moves vdiff by 180 mV, and the OFF threshold leaves its range
@@ -118,7 +118,7 @@ run and say whether they come from the schematic, the extracted layout or the mo
      - minor
      - The periphery's duty is stated in the port table (ack held high while boost is on). The
        bench drives it through ack, as a third input of its loop-back gate.
-     - startup bench, extracted core, from a cold start with every node at 0 V: settling 4.8 to 6.4 ms at the four corners, no request held. One run at ss_cold without the hold is described under design failures.
+     - startup bench, extracted core: settling 4.8 to 6.4 ms at the four corners, no request held. Those runs were not the cold start that they were said to be, because uic took the adaptation cell's .nodeset as the first state of its hold nodes and vadc lines; the bench now switches that hint off, and the array runs start with every node at 0 V (settling 3.8 to 5.2 ms, schematic cell). One run at ss_cold without the hold is described under design failures.
    * - R3-6
      - The differencing amplifier had an eighth transistor, the triode nulling resistor.
      - minor

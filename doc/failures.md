@@ -59,7 +59,7 @@ Each entry gives what failed, its cause and its fix. Attempts at a limit that is
 - The noise bench .op at ss_hot fell back to a transient op that left vdiff at a rail, because the default gmin of 1e-12 S swamps the anchor's 1e-14 S. The project runs with gmin = 1e-15.
 - The whole sign-off run then failed the threshold sigma rows: samples 8 and 16 again fell back to a transient op, after two 5 fF loads were added at the receiver outputs. The .op of the pA loops had been converging by luck of the Newton path, which any change to the matrix can move. Three option sets were tried over the 30 samples and the nominal decks: abstol = 1e-15 with pivtol = 1e-18 failed 4 samples, while noopiter, pivtol = 1e-18 and vntol = 1e-7 alone each converged all of them. The project now runs with noopiter, which starts .op with gmin stepping instead of a plain Newton step, and every one of the 30 samples converges.
 - The start-up transient's first point was computed from the sources' dc values, with the supply at 3.3 V, and converged only by ngspice's transient fallback. The run then began from that half-settled state as the supply stepped to 0 V, which is no power-up. The transient now starts with uic from every node at 0 V. Settling went from 3.2 to 5.1 ms to 4.8 to 6.4 ms over the four corners.
-- One adaptation cell holds only four pixels. With five, the replica output of loop 2 moves by more than 2 mV, because buffer 2 pulls vadc2 up against a fixed 1.5 uA sink and each pixel's stage 2 returns about 0.29 uA into that line. Loop 1's buffer has no such limit. Not changed in the circuit: the sink must be sized for the array, about three more copies of the vb_sf master for each further pixel, and the datasheet states the limit. The fanout bench guards the four pixels at every corner.
+- One adaptation cell held only four pixels. With five, the replica output of loop 2 moved by more than 2 mV, because buffer 2 pulled vadc2 up against a fixed 1.5 uA sink and each pixel's stage 2 returns about 0.29 uA into that line (0.77 uA at a tenth of the mean). The fixed sink is gone (see the array section below).
 
 ## Model
 
@@ -70,3 +70,13 @@ Each entry gives what failed, its cause and its fix. Attempts at a limit that is
 
 - Each bias master of the bench was a single long device while its slave in the pixel is drawn as series segments. A 0.4u/20u master put 339 nA (tt) to 355 nA into load 1's four 0.4u/5u segments against the 280 nA budget, and the followers ran at 93 nA. The masters of vb_sf, vref1, vref2 and the vg_pr replica's load are now the same segments as their slaves: stage 1 and stage 2 carry 280.6 to 281.6 nA in the channel at every corner, and the idle current at tt fell from 1.43 to 1.38 uA. The preamplifier gain fell with the stage-1 current, from 8.07 to 7.88 at tt, and the gain at 2 nA from 64.2 to 62.6 V/V.
 - At VthetaR = 0.20 V, mismatch sample 11 of the threshold bench at tt failed dynamic gmin, true gmin and source stepping and fell back to a transient op, and the pixel fired before either ramp. At 0.33 V the same sample converged: the .op of the pA adaptation loops depended on the Newton path. The channel benches now hold the adaptation cell's boost on through .op and the first 20 us, while ack still holds the pixel in reset. The loops then run at 10^4 times their idle current and .op converges by construction; all 12 samples at 0.20 V converged, with sigma 0.0047 (ON) and 0.0042 (OFF).
+- Every stage of the old handshake on refr conducted through the refractory time: one acknowledged event drew 44.1, 23.1, 21.5 and 73.9 pC at tt, ss_cold, ss_hot and ff_hot on the extracted core, almost all in the refr inverter. Starving that inverter alone (on the schematic leaf) moved the crowbar to the rst_n inverter, 21.7 pC at tt and 49.8 pC at ff_hot. A regenerative stage on refr met the charge row (0.26 to 0.33 pC), but rst then fell in about 10 ns, the reset switch injected 12 to 17 mV more into vdiff and the reset kick at ff_hot doubled to 0.0061. The handshake now starves the pull-up of both stages from copies of the vb_refr master and raises rst at once from an ack inverter: 0.26 to 0.41 pC an event, with rst still falling over about 3 us.
+- Re-centring the refractory time: the regenerative stage at 0.4 nA gave 3.73 us at ff_hot, near the 3 us floor, and the starved stages at 0.35 nA about 10 us. The vb_refr master is now 0.3u/4u at 0.6 nA, which gives 5.3 to 5.7 us on the leaf.
+- The first drawn starved handshake failed DRC on Metal1 strips under the minimum area (M1.d), and the core then on an isolated Metal2 pad of the rst stack (M2.d) and the on wire beside the off pin's stack (M3.b). Metal1 pads, the rst pin back on Metal2 and the request stack moved by 0.2 um mended them.
+- A planted slip had to be a slip that the row can see: a stage-2 limit drawn 3u/0.45u or diode-connected gave only 0.1 to 1.4 pC. The planted fault gates stage 1's limit from vss instead, which gives 29 to 103 pC.
+- The fixed 1.5 uA sink of buffer 2 could not grow with the array. An OTA now drives the gate of an NMOS sink, sized from the cell's pixel count, so it carries what the pixels return. Buffer 1's pass device is sized from the same count.
+- With the lumped 4096-pixel load, .op of the fan-out bench fell back to a transient op at several counts at tt (replica errors near -1 V and +1 V), and so did threshold sample 2 and the supply bench's cell (a pixel current of 6.5 uA). ngspice allows 50 Newton steps in each gmin step (itl2). itl2 = 200 in the project's options converges all of them.
+- The buffers' loop gain taken from the ratio of vadc to the hold node was corrupted above crossover by other paths into the buffer. Each buffer's follower gate now reaches its line through a zero-volt probe, where the bench injects a voltage to break the loop.
+- A phase margin of 447 degrees came from cph slipping a whole turn where the bias lines, loaded by the array's gates, resonate near 0.3 to 3 kHz. The margin is now taken from ph() with the wrap handled in the deck.
+- The start-up transient with uic took the adaptation cell's .nodeset as its first state, so the hold nodes and the vadc lines started at 0.9 to 2.8 V with vdd at 0. The old start-up runs therefore never started from 0 V, although the bench said so. With the array-sized pass device the run stopped on timestep too small at its first point. .ic on the four nodes, itl4, trap, maxord, rshunt and a transient op at vdd = 0 did not help. A cell parameter hint now scales the nodeset, and the start-up bench sets it to 0.
+- One pixel on a full 35 to 70 pF vadc line leaves the buffers only 36 to 57 degrees, because they rely on the array's conductance once the line capacitance is there. The array never runs that way. One pixel without the line gives 83.5 to 85 degrees, and the array on the line 87.4 to 91.6 degrees.
