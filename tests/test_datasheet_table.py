@@ -71,10 +71,10 @@ def test_splice_without_markers_fails():
         datasheet_table.splice("# Head\n", "loops", "| new |")
 
 
-def write_log(run, bench, where, text):
+def write_log(run, bench, where, text, name="run.log"):
     folder = run / "spec" / bench / where
     folder.mkdir(parents=True)
-    (folder / "run.log").write_text(text)
+    (folder / name).write_text(text)
 
 
 def test_bench_figure_read_from_each_log(tmp_path):
@@ -90,6 +90,13 @@ def test_garbled_or_missing_figure_fails(tmp_path, text):
     write_log(tmp_path, "fanout", "tt", text)
     with pytest.raises(datasheet_table.TableError):
         datasheet_table.read_figures(tmp_path, "fanout", "vadc1_ua_per_pixel")
+
+
+def test_command_bench_figure_read_from_its_command_log(tmp_path):
+    write_log(tmp_path, "event_charge", "tt", "refractory_us = 4.87\n", name="command.log")
+    write_log(tmp_path, "event_charge", "ss_hot", "refractory_us = 4.67\n", name="command.log")
+    points = datasheet_table.read_figures(tmp_path, "event_charge", "refractory_us")
+    assert sorted(points) == [("ss_hot", 4.67), ("tt", 4.87)]
 
 
 def test_bench_without_logs_fails(tmp_path):

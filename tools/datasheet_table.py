@@ -61,9 +61,16 @@ ENTRIES = [
     ("Adaptation peaking", "adaptation_peaking", "dB", SCHEMATIC),
     ("Adaptation loop 1 phase margin", "adaptation_phase_margin_1", "deg", SCHEMATIC),
     ("Adaptation loop 2 phase margin", "adaptation_phase_margin_2", "deg", SCHEMATIC),
-    ("Pixels on one adaptation cell", "adaptation_fanout", "", SCHEMATIC + " and extracted leaves"),
+    ("vadc buffer 1 phase margin", "adaptation_buffer_phase_margin_1", "deg", SCHEMATIC),
+    ("vadc buffer 2 phase margin", "adaptation_buffer_phase_margin_2", "deg", SCHEMATIC),
+    ("Pixels at the mean on one adaptation cell sized for 4096", "adaptation_fanout", "",
+     SCHEMATIC + " and extracted leaves"),
+    ("Replica move, 4096 pixels at a tenth of the mean", "adaptation_array", "mV", SCHEMATIC + " and extracted leaves"),
     ("vadc1 current of one pixel", "fanout.vadc1_ua_per_pixel", "uA", LEAVES),
     ("vadc2 current of one pixel", "fanout.vadc2_ua_per_pixel", "uA", LEAVES),
+    ("Adaptation cell's own supply current", "supply.cell_ua", "uA", SCHEMATIC),
+    ("Extra supply charge of one event at 2 nA", "event_charge", "pC", CORE),
+    ("Refractory time in the pixel at 2 nA", "event_charge.refractory_us", "us", CORE),
     ("Start-up settling of vadc1 and vadc2", "startup_settle", "ms", CORE),
     ("Model ON threshold against the transistors (tt)", "model_threshold", "%", MODEL),
 ]
@@ -94,9 +101,9 @@ def read_values(path):
 
 
 def read_figures(run, bench, figure):
-    """A bench figure from each of its runs' logs, as (where, value), where is the run folder's name."""
+    """A bench figure from each of its runs' logs (a command bench's command.log), as (where, value)."""
     folder = Path(run) / "spec" / bench
-    logs = sorted(folder.glob("*/run.log"))
+    logs = sorted(folder.glob("*/run.log")) or sorted(folder.glob("*/command.log"))
     if not logs:
         raise TableError(f"{folder}: no run logs")
     points = []
