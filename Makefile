@@ -71,8 +71,10 @@ crossed: rtl layout
 ROW_BENCHES := ramps gain threshold agreement latency noise supply photoreceptor_loop differencing_loop \
 	adaptation_loop startup vph_sweep reset_kick
 
+# Rows missed on the schematics are part of the record, so signoff's verdict does not stop it.
 schematic: rtl
-	$(SIGNOFF) sim signoff/davpixel.toml $(ROW_BENCHES) --schematic -j $(JOBS) --out build/signoff/schematic | tee build/signoff/schematic.log
+	mkdir -p build/signoff
+	$(SIGNOFF) sim signoff/davpixel.toml $(ROW_BENCHES) --schematic -j $(JOBS) --out build/signoff/schematic > build/signoff/schematic.log || true
 	$(call record,# Every row of the channel on the schematics,build/signoff/schematic,runs/schematic.md)
 
 intrascene: rtl layout

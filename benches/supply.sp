@@ -27,7 +27,9 @@ vmean_array mean_array 0 0
 xmean_photodiode_array pdm_array mean_array 0 photodiode iph={iph}
 xbias_frontend_array vg_pr_array vb_pr_array vb_sf_array vref1_array vref2_array vdd 0 bias_frontend
 xbias_adaptation_array vb_fb_array vdd 0 bias_adaptation
-vboost_array boost_array 0 0
+* Boosted through .op and the first 20 us like the channel's own cell, so its .op converges by construction.
+venable_array enable_array 0 pwl(0 {vdd} 20u {vdd} 20.1u 0)
+xboost_array boost_array enable_array vdd 0 boost_driver
 vcell_supply vdd vdd_cell 0
 vcell_adc1 vadc1_cell vadc1_array 0
 xcell pdm_array vg_pr_array vb_pr_array vb_sf_array vref1_array vref2_array vb_fb_array boost_array
