@@ -80,5 +80,5 @@ Each entry gives what failed, its cause and its fix. Attempts at a limit that is
 - A phase margin of 447 degrees came from cph slipping a whole turn where the bias lines, loaded by the array's gates, resonate near 0.3 to 3 kHz. The margin is now taken from ph() with the wrap handled in the deck.
 - The start-up transient with uic took the adaptation cell's .nodeset as its first state, so the hold nodes and the vadc lines started at 0.9 to 2.8 V with vdd at 0. The old start-up runs therefore never started from 0 V, although the bench said so. With the array-sized pass device the run stopped on timestep too small at its first point. .ic on the four nodes, itl4, trap, maxord, rshunt and a transient op at vdd = 0 did not help. A cell parameter hint now scales the nodeset, and the start-up bench sets it to 0.
 - One pixel on a full 35 to 70 pF vadc line leaves the buffers only 36 to 57 degrees, because they rely on the array's conductance once the line capacitance is there. The array never runs that way. One pixel without the line gives 83.5 to 85 degrees, and the array on the line 87.4 to 91.6 degrees.
-- On the schematics (`make schematic`), the .op of the adaptation_loop bench with the lumped 4096-pixel load fell back to a transient op at every corner and left the replica outputs about 1 V from their references, so its corner, peaking and phase margins are void there. The extracted leaves converge at all four corners. Four attempts did not mend the schematic case: gminsteps = 100, srcsteps = 100 with itl1 = 1000, gmin = 1e-18, pivtol = 1e-20 with vntol = 1e-7, a .nodeset on the new OTA output of buffer 2, and a dc sweep of the boost line from 1.2 V to 0 before .op (ngspice starts each .op afresh). Boost during .op, which mends the channel's transients, does not serve an .ac of the unboosted loops. The case stays open.
+- On the schematics (`make schematic`), the .op of the adaptation_loop bench with the lumped 4096-pixel load fell back to a transient op at every corner and left the replica outputs about 1 V from their references, so its corner, peaking and phase margins are void there. The extracted leaves converge at all four corners. None of these mended the schematic case (tt, one run each): gminsteps = 100, srcsteps = 100 with itl1 = 1000, gmin = 1e-18, pivtol = 1e-20 with vntol = 1e-7, a .nodeset on the new OTA output of buffer 2, and a dc sweep of the boost line from 1.2 V to 0 before .op (ngspice starts each .op afresh). Boost during .op, which mends the channel's transients, does not serve an .ac of the unboosted loops. The case stays open.
 - The supply bench's second cell, which carries the lumped array, fell back to a transient op on the schematics and read 4.76 uA. It is now boosted through .op like the channel's own cell, and converges on both netlists (1.383 uA at tt).
