@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 RUN_NAME ?= the sign-off run of make test
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl aer-rx-sim aer-rx-flow tables layout run test pytest signoff preamp-op threshold-cold crossed schematic intrascene noise-shares model error-budget curves datasheet clean
+.PHONY: all rtl aer-rx-sim aer-rx-flow tables layout abutment run test pytest signoff preamp-op threshold-cold crossed schematic intrascene noise-shares model error-budget curves datasheet clean
 
 all: rtl
 
@@ -26,6 +26,12 @@ aer-rx-flow:
 # LAYOUT
 layout:
 	$(PYTHON) layout/core.py --out build/gds --plot doc/core_layout.png
+
+# A 3 x 3 array of cores at the pitch through the kit's DRC deck, so abutted pixels join their
+# straps and break no rule.
+abutment:
+	$(PYTHON) layout/core.py --out build/gds --array 3
+	$(PYTHON) tools/abutment_drc.py build/gds/pixel_array.gds --out runs/abutment.md
 
 # SIZING TABLES
 tables:

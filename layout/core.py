@@ -931,6 +931,75 @@ def label(cell, level, name, point):
     cell.add(gdstk.Label(name, (x, y), layer=TEXT[level][0], texttype=TEXT[level][1]))
 
 
+# ARRAY STRAPS
+# The pixel's pitch box, and each shared line as a strap across it: (metal level, centre y, width).
+# Level 7 is TopMetal2. The array benches take the same widths to build their resistor ladders.
+PITCH = 46.4
+PITCH_ORIGIN = (-2.95, -21.2)
+RAIL_WIDTH = 3.0
+ADC_WIDTH = 2.0
+BIAS_WIDTH = 0.3
+STRAPS = {
+    "vss": (7, -19.7, RAIL_WIDTH),
+    "vadc1": (7, -15.2, ADC_WIDTH),
+    "vadc2": (7, -11.2, ADC_WIDTH),
+    "vdd": (7, -2.7, RAIL_WIDTH),
+    "vb_refr": (5, -18.8, BIAS_WIDTH),
+    "vb_diff": (5, -18.2, BIAS_WIDTH),
+    "vb_pr": (5, -17.6, BIAS_WIDTH),
+    "vg_pr": (5, -17.0, BIAS_WIDTH),
+    "vref": (5, -16.4, BIAS_WIDTH),
+    "vb_sf": (5, -13.8, BIAS_WIDTH),
+    "vb_cmp": (5, -12.59, BIAS_WIDTH),
+    "voff": (5, -12.0, BIAS_WIDTH),
+    "von": (5, -10.3, BIAS_WIDTH),
+}
+TOPMETAL2_PIN, TOPMETAL2_TEXT = (134, 2), (134, 25)
+
+
+def array_tap(cell, x, y, bottom, top):
+    """A via stack from metal bottom up to metal top (7 is TopMetal2), with two by two vias up to Metal5."""
+    x, y = snap(x), snap(y)
+    for level in range(bottom, min(top, 5) + 1):
+        rect(cell, METAL[level], x - 0.35, y - 0.31, x + 0.35, y + 0.31)
+    for level in range(bottom, min(top, 5)):
+        for dx in (-0.205, 0.205):
+            for dy in (-0.205, 0.205):
+                rect(cell, VIA[level], x + dx - 0.095, y + dy - 0.095, x + dx + 0.095, y + dy + 0.095)
+    if top >= 6:
+        rect(cell, TOPVIA1, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+        rect(cell, METAL[6], x - 0.95, y - 0.95, x + 0.95, y + 0.95)
+    if top == 7:
+        rect(cell, TOPVIA2, x - 0.45, y - 0.45, x + 0.45, y + 0.45)
+        rect(cell, TOPMETAL2, x - 1.0, y - 1.0, x + 1.0, y + 1.0)
+
+
+def array_straps(cell, taps):
+    """Every strap with its pin, and the rail and line taps given as {name: [(x, y, bottom level)]}."""
+    left = PITCH_ORIGIN[0]
+    for name, (level, y, width) in STRAPS.items():
+        layer = TOPMETAL2 if level == 7 else METAL[level]
+        rect(cell, layer, left, y - width / 2, left + PITCH, y + width / 2)
+        pin_layer, text_layer = (TOPMETAL2_PIN, TOPMETAL2_TEXT) if level == 7 else (PIN[level], TEXT[level])
+        x0, half = left + 0.5, min(width, 1.0) / 2
+        rect(cell, pin_layer, x0, y - half, x0 + 2 * half, y + half)
+        for text in (pin_layer, text_layer):
+            cell.add(gdstk.Label(name, (x0 + half, y), layer=text[0], texttype=text[1]))
+    for name, points in taps.items():
+        for x, y, bottom in points:
+            array_tap(cell, x, y, bottom, STRAPS[name][0])
+
+
+def bias_drop(cell, x, y, line_y):
+    """A bias pin at (x, y) on Metal2 joined to its Metal5 strap at line_y by a Metal4 run."""
+    if abs(y - line_y) < 0.01:
+        stack(cell, x, y, 2, 5)
+        return
+    stack(cell, x, y, 2, 4)
+    wire(cell, 4, [(x, y), (x, line_y)], width=0.4)
+    stack(cell, x, line_y, 4, 5)
+
+
 def pixel(leaves):
     cell = gdstk.Cell("pixel")
 
@@ -1035,16 +1104,35 @@ def pixel(leaves):
     stack(cell, 14.4, -19.1, 1, 2)
     stack(cell, 14.4, -2.2, 1, 2)
 
+    # STRAPS
+    # The shared lines and rails cross the whole pitch, so abutted pixels join them along a row.
+    array_straps(cell, {"vss": [(-1.2, -19.55, 1), (20.0, -19.55, 1), (30.0, -19.55, 1)],
+                        "vdd": [(14.4, -3.2, 2), (42.0, -2.2, 1)],
+                        "vadc2": [(37.3, -11.2, 2)]})
+    for x in (-1.2, 20.0, 30.0):
+        rect(cell, METAL[1], x - 0.35, -20.8, x + 0.35, -19.55)
+    x, y = pre["vadc1"]
+    stack(cell, x, y, 2, 4)
+    wire(cell, 4, [(x, y), (x, STRAPS["vadc1"][1])])
+    array_tap(cell, x, STRAPS["vadc1"][1], 4, 7)
+
+    # BIAS LINES
+    # Each gate line drops from its Metal5 strap to the leaf pin on a Metal4 run of its own; vb_diff
+    # leaves the differencing leaf on Metal2 along the left side, outside the vss plane of the array.
+    x, y = diff["vref"]
+    wire(cell, 2, [(x, y), (36.0, y)])
+    for name, (x, y) in (("vb_refr", hand["vb_refr"]), ("vb_pr", photo["vb_pr"]), ("vg_pr", photo["vg_pr"]),
+                         ("vref", (36.0, y)), ("vb_sf", pre["vb_sf"]), ("vb_cmp", cmp_on["vb_cmp"]),
+                         ("voff", cmp_off["inn"]), ("von", cmp_on["inp"])):
+        bias_drop(cell, x, y, STRAPS[name][1])
+    x, y = diff["vb_diff"]
+    wire(cell, 2, [(x, y), (-1.6, y), (-1.6, STRAPS["vb_diff"][1])])
+    stack(cell, -1.6, STRAPS["vb_diff"][1], 2, 5)
+
     # PORTS
-    for placed, names in ((photo, ["pd", "vg_pr", "vb_pr"]), (pre, ["vb_sf", "vadc1", "vadc2"]),
-                          (diff, ["vref", "vb_diff"]), (cmp_on, ["vb_cmp"]),
-                          (hand, ["ack", "req_on_n", "req_off_n", "vb_refr"])):
+    for placed, names in ((photo, ["pd"]), (hand, ["ack", "req_on_n", "req_off_n"])):
         for name in names:
             pin_label(cell, name, placed[name])
-    pin_label(cell, "von", cmp_on["inp"])
-    pin_label(cell, "voff", cmp_off["inn"])
-    pin_label(cell, "vss", (-2.5, -10.0))
-    pin_label(cell, "vdd", (43.0, 10.0))
 
     # INNER NETS
     # Labelled so that benches can probe them by their schematic names.
@@ -1074,16 +1162,17 @@ def plot(cell, path):
     from matplotlib.patches import Polygon
 
     shown = [(NWELL, "#f5deb3"), (ACTIV, "#4caf50"), (GATPOLY, "#d32f2f"), (METAL[1], "#1e88e5"),
-             (METAL[2], "#8e24aa"), (METAL[3], "#00897b"), (METAL[4], "#9e9d24"), (MIM, "#424242")]
+             (METAL[2], "#8e24aa"), (METAL[3], "#00897b"), (METAL[4], "#9e9d24"), (MIM, "#424242"),
+             (METAL[5], "#ef6c00"), (TOPMETAL2, "#6d4c41")]
     figure, axes = plt.subplots(figsize=(7, 7))
     polygons = cell.get_polygons()
     for layer, colour in shown:
         for polygon in polygons:
             if (polygon.layer, polygon.datatype) == layer:
                 axes.add_patch(Polygon(polygon.points, closed=True, fc=colour, ec="none",
-                                       alpha=0.15 if layer == MIM else 0.45))
+                                       alpha=0.15 if layer in (MIM, METAL[5], TOPMETAL2) else 0.45))
     for label in cell.labels:
-        if (label.layer, label.texttype) == PIN[2]:
+        if (label.layer, label.texttype) in (PIN[2], PIN[5], TOPMETAL2_PIN):
             axes.annotate(label.text, label.origin, fontsize=6)
     (x0, y0), (x1, y1) = cell.bounding_box()
     axes.set(xlim=(x0 - 1, x1 + 1), ylim=(y0 - 1, y1 + 1), aspect="equal", xlabel="x (um)", ylabel="y (um)",
@@ -1093,10 +1182,18 @@ def plot(cell, path):
     plt.close(figure)
 
 
+def abutted(core, count):
+    """count x count cores at the pitch, for checking what abutment does to the rules."""
+    cell = gdstk.Cell("pixel_array")
+    cell.add(gdstk.Reference(core, (0, 0), columns=count, rows=count, spacing=(PITCH, PITCH)))
+    return cell
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/gds", help="folder for one GDS a cell")
     parser.add_argument("--plot", help="PNG of the assembled core")
+    parser.add_argument("--array", type=int, default=0, help="also write pixel_array.gds, N x N abutted cores")
     args = parser.parse_args(argv)
     out = Path(args.out)
 
@@ -1110,6 +1207,8 @@ def main(argv=None):
     print(f"pixel core {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.1f} um2")
     if args.plot:
         plot(core, args.plot)
+    if args.array:
+        write(abutted(core, args.array), out / "pixel_array.gds")
 
 
 if __name__ == "__main__":

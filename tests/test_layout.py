@@ -71,3 +71,62 @@ def test_devices_need_the_kit(monkeypatch, tmp_path):
     devices.want("nmosHV", w="1u", l="1u", ng="1")
     with pytest.raises(core.LayoutError, match="ihp-sg13g2"):
         devices.make()
+
+
+# ARRAY STRAPS
+STRAPS_DECK = Path(__file__).resolve().parent.parent / "benches/array_straps.spice"
+SHEETS = {7: "sheet_tm2", 5: "sheet_m5"}
+
+
+def deck_params(text):
+    """Every .param assignment of a deck, name to its text."""
+    found = {}
+    for line in text.splitlines():
+        if line.lower().startswith(".param"):
+            for word in line.split()[1:]:
+                name, _, value = word.partition("=")
+                found[name.strip()] = value.strip()
+    return found
+
+
+def strap_mismatches(text):
+    """Where the deck's pitch, widths or sheet choices differ from the drawn straps."""
+    params = deck_params(text)
+    wrong = []
+    if params.get("pitch") is None or float(params["pitch"]) != pytest.approx(core.PITCH):
+        wrong.append("pitch")
+    for name, (level, _, width) in core.STRAPS.items():
+        value = params.get(f"width_{name}")
+        if value is None or float(value) != pytest.approx(width):
+            wrong.append(f"width_{name}")
+        if params.get(f"r_{name}") != f"{{{SHEETS[level]}*pitch/width_{name}}}":
+            wrong.append(f"r_{name}")
+    extra = {key[6:] for key in params if key.startswith("width_")} - set(core.STRAPS)
+    return wrong + sorted(f"width_{name}" for name in extra)
+
+
+def test_the_row_benches_take_the_drawn_widths():
+    assert strap_mismatches(STRAPS_DECK.read_text()) == []
+
+
+def test_a_width_that_differs_from_the_layout_is_found():
+    text = STRAPS_DECK.read_text().replace("width_vss=3.0", "width_vss=0.6")
+    assert strap_mismatches(text) == ["width_vss"]
+
+
+def test_a_line_on_the_wrong_metal_or_missing_is_found():
+    text = STRAPS_DECK.read_text().replace("r_vadc1={sheet_tm2*", "r_vadc1={sheet_m5*")
+    assert strap_mismatches(text) == ["r_vadc1"]
+    text = STRAPS_DECK.read_text().replace("width_vb_refr=0.3", "")
+    assert "width_vb_refr" in strap_mismatches(text)
+
+
+def test_straps_cross_the_pitch_apart_from_each_other():
+    rules = {7: (2.0, 2.0), 5: (0.2, 0.21)}
+    bottom, top = core.PITCH_ORIGIN[1], core.PITCH_ORIGIN[1] + core.PITCH
+    for level, (least_width, least_space) in rules.items():
+        spans = sorted((y - width / 2, y + width / 2) for lvl, y, width in core.STRAPS.values() if lvl == level)
+        for low, high in spans:
+            assert high - low >= least_width and bottom <= low and high <= top
+        for (_, high), (low, _) in zip(spans, spans[1:]):
+            assert low - high >= least_space

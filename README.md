@@ -181,9 +181,10 @@ Each is a patch under `tests/faults/` that the sign-off run applies to a copy of
 
 `layout/core.py` makes each device from the kit's PCells in KLayout (`layout/pcells.py`), one at a
 time, places them and draws the wires for the five leaves and the assembled pixel. The core is
-46.1 x 46.0 um (2121 um2), against the plan's goal of 25 x 25 um. The differencing leaf alone is
-37.0 x 25.2 um, because its 5 x 5 capacitor sites (the 3 x 3 common-centroid C1/C2 array in a ring
-of dummies) take 25.2 um square and the Miller capacitor a column of its own.
+drawn on a pitch of 46.4 x 46.4 um (2153 um2), against the plan's goal of 25 x 25 um. The
+differencing leaf alone is 37.0 x 25.2 um, because its 5 x 5 capacitor sites (the 3 x 3
+common-centroid C1/C2 array in a ring of dummies) take 25.2 um square and the Miller capacitor a
+column of its own.
 
 ![pixel core](doc/core_layout.png)
 
@@ -196,6 +197,20 @@ of dummies) take 25.2 um square and the Miller capacitor a column of its own.
   5 um), driver 2 (two of 4 um) and load 2 (two of 5 um).
 - pd stays inside the photoreceptor at the core's edge, away from the handshake. rst leaves the
   handshake on the far side and climbs the core's left edge.
+- The rails and the shared lines cross the pitch as straps in the lower half of the core, so the
+  pixels of a row join them by abutment. Each bias line drops from its strap to its leaf pin on a
+  Metal4 run of its own. `make abutment` runs the kit's DRC deck on a 3 x 3 array of cores
+  (runs/abutment.md).
+
+| strap | metal | width | ohm a pixel, typical (high, low) sheet |
+|---|---|---|---|
+| vdd, vss | TopMetal2 | 3.0 um | 0.17 (0.22, 0.12) |
+| vadc1, vadc2 | TopMetal2 | 2.0 um | 0.26 (0.34, 0.17) |
+| vg_pr, vb_pr, vb_sf, vref, von, voff, vb_diff, vb_cmp, vb_refr | Metal5 | 0.3 um | 13.6 (15.9, 11.3) |
+
+The sheet resistances are the kit's Magic extraction rules (0.011, 0.0145 and 0.0075 ohm per square
+on TopMetal2, 0.088, 0.103 and 0.073 on Metal5). The array benches build each line of a row from these
+widths (benches/array_straps.spice), and a test holds them to the layout script's constants.
 
 | configuration | block | row on that block alone | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
