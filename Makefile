@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 RUN_NAME ?= the sign-off run of make test
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl aer-rx-sim aer-rx-flow tables layout run test pytest signoff preamp-op threshold-cold threshold-sweep crossed schematic intrascene noise-shares model error-budget curves datasheet clean
+.PHONY: all rtl aer-rx-sim aer-rx-flow tables layout abutment run test pytest signoff preamp-op threshold-cold threshold-sweep burst crossed schematic intrascene noise-shares model error-budget curves datasheet clean
 
 all: rtl
 
@@ -26,6 +26,12 @@ aer-rx-flow:
 # LAYOUT
 layout:
 	$(PYTHON) layout/core.py --out build/gds --plot doc/core_layout.png
+
+# A 3 x 3 array of cores at the pitch through the kit's DRC deck, so abutted pixels join their
+# straps and break no rule.
+abutment:
+	$(PYTHON) layout/core.py --out build/gds --array 3
+	$(PYTHON) tools/abutment_drc.py build/gds/pixel_array.gds --out runs/abutment.md
 
 # SIZING TABLES
 tables:
@@ -61,6 +67,12 @@ threshold-sweep: rtl layout
 	tail -n 3 $(SWEEP).log
 	$(PYTHON) tools/threshold_sweep.py $(SWEEP) --made-by "make threshold-sweep" --out runs/threshold_sweep.md \
 	  --corners $(SWEEP_CORNERS) --vthr $(SWEEP_VTHR) --samples 30
+
+# Over 20 minutes a run, so outside the sign-off run; a missed row is part of the record.
+burst: rtl layout
+	mkdir -p build/signoff
+	$(SIGNOFF) sim runs/burst.toml burst_crosstalk -j $(JOBS) --out build/signoff/burst_sweep > build/signoff/burst_sweep.log || true
+	$(call record,# Burst crosstalk at the four corners,build/signoff/burst_sweep,runs/burst.md)
 
 CROSSED_BENCHES := photoreceptor_loop preamp_alone differencing_loop comparator_alone handshake_alone adaptation_loop gain latency
 
