@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture (davpixel-frontend architecture) was reviewed before any design work, and the cases below were worked by hand against it; R2 marks the cases of a second reading, and R3 those of the review of the first landed circuit.
+The architecture (davpixel-frontend architecture) was reviewed before any design work, and the cases below were worked by hand against it; R2 marks the cases of a second reading, and R3 those of the review of the first landed circuit, R4 those of the review of the drawn and modelled channel, and A those of the review of the array plan.
 Each row names the test or run that now covers the case and what that run gave. Figures name their
 run and say whether they come from the schematic, the extracted layout or the model.
 
@@ -131,4 +131,80 @@ run and say whether they come from the schematic, the extracted layout or the mo
      - minor
      - The run is made and recorded, and the open item is gone.
      - make threshold-cold (runs/threshold_cold.md, extracted core): sigma 0.0074 (ON) and 0.0067 (OFF) over 30 seeds at ss_cold.
-
+   * - R4-1
+     - A pixel at a tenth of a 2 nA mean loses its ON threshold at ss_hot (0.430), because the
+       preamplifier's DC gain of 8 sits ahead of C1 with an operating point set for the mean alone.
+     - serious
+     - Open. A wider DC range of the preamplifier or an AC-coupled preamplifier input is the remedy
+       of the array plan, for the intra-scene step.
+     - Not built. The intra-scene rows stand in the open items; runs/intrascene.md still gives 0.43 at a tenth of the mean at ss_hot (extracted core, before the array work).
+   * - R4-2
+     - A few millivolts on a line or rail fire an event: +5 mV on vadc1, +15 mV on vdd or +8 mV on vss
+       at one pixel after a reset moves vdiff by 368 to 399 mV (78, 24 and 48 V/V).
+     - serious
+     - The rails and the shared lines are drawn as straps across the pitch: vdd and vss 3.0 um and the
+       vadc lines 2.0 um of TopMetal2, the gate lines 0.3 um of Metal5. The vadc lines stay source
+       lines (A-2).
+     - line_crosstalk (own rows, every corner, extracted core with the straps' resistance from their widths and the kit's sheet resistance): 22.3 to 31.6 mV (31.6 mV at ff_hot) against 82.5 mV, no request. The burst row is built but not met yet (see A-5).
+   * - R4-3
+     - The adaptation cell holds four pixels, because buffer 2 pulls against a fixed 1.5 uA sink, and
+       its own current was outside the idle row.
+     - serious
+     - A pixel-count parameter of the cell sizes both buffers. An OTA drives the gate of the vadc2
+       sink, so the sink carries what the pixels return. The idle row adds the cell's current over
+       4096 pixels.
+     - fanout bench (own rows, every corner): 4096 pixels at a tenth of the mean move a replica output by 0.004 to 0.025 mV against 2 mV; the cell drives 131072 to 262144 pixels at the mean. The cell draws 2.15 uA at tt, which adds 0.5 nA a pixel to the idle row (1.383 uA at tt). Loop and buffer phase margins with 35 pF of vadc line and the lumped array: 90 degrees and 83.1 to 83.9 degrees.
+   * - R4-4
+     - Each event burns 40 pC (74 pC at ff_hot) in the refractory inverter, which the slow refr ramp
+       drives through the whole refractory time.
+     - serious
+     - Every stage on refr, rst and rst_n is starved on its pull-up side by a copy of the vb_refr
+       master, an ack inverter raises rst at once, and the refractory time is re-centred with a
+       0.6 nA master.
+     - event_charge (own row, every corner, extracted core, charge printed per branch): 0.26 to 0.41 pC against 2 pC, before 21.5 to 73.9 pC. Refractory time 5.5 to 5.9 us in the pixel, and 5.3 to 5.7 us on the handshake leaf (own row, 3 to 10 us). Planted fault handshake_limit_full_current (stage 1's limit gated by vss) gives 29 to 103 pC and is caught.
+   * - R4-5
+     - Bias masters drawn as single long devices do not match their segmented slaves: stage 1 ran at
+       322 to 355 nA against 280 nA.
+     - major
+     - Every master, and every copy in the adaptation cell, is drawn as its slave's series segments.
+     - make preamp-op: every branch within 10% of its budget at all four corners (followers 100.6 to 102.2 nA, schematic). Supply bench: 280.6 to 281.6 nA on the vadc lines at every corner (extracted core). DR-4 and the datasheet's bias table are corrected.
+   * - R4-6
+     - The noise row was labelled as the extracted core, but its bench chains the extracted leaves
+       with estimated wires.
+     - minor
+     - Labelled as the chained extracted leaves in the datasheet and the README.
+     - datasheet electrical table: "extracted leaves chained with estimated wires".
+   * - R4-7
+     - At VthetaR = 0.20 V, seed 11 of the threshold run fell back to a transient op and fired at once.
+     - serious
+     - The channel benches hold the adaptation cell's boost on through .op and the first 20 us,
+       while ack holds the pixel in reset, so .op converges at 10^4 times the loops' current.
+     - make threshold-sweep (runs/threshold_sweep.md, extracted core): VthetaR 0.10 to 0.50 V, 30 seeds at tt and ss_hot, no fallback in any of the 300 runs. The .ac bench of the adaptation loops cannot use the boost, and on the schematics it still falls back (an open item, see design failures).
+   * - A-1
+     - A starved refractory inverter moves the crowbar to the rst_n inverter (46.6 pC at ff_hot).
+     - serious
+     - Both stages are starved (R4-4). A regenerative stage met the charge row too, but its
+       nanosecond rst edge added 12 to 17 mV of reset injection, so it was not taken.
+     - event_charge prints the charge of each branch (handshake_rst, handshake_rst_n, handshake_refr, handshake_ackb, each leaf): the largest branches are comparator_on (0.13 to 0.19 pC, the ON comparator's output stage as it fires) and handshake_rst (0.07 to 0.14 pC), against 19.5 to 65.3 pC in the refr inverter before.
+   * - A-2
+     - In-pixel followers that rebuild the vadc lines cost gain or idle current.
+     - major
+     - None taken: the vadc lines stay source lines, drawn 2.0 um wide on TopMetal2 (0.26 ohm a pixel).
+     - line_crosstalk at every corner (see R4-2); preamp_gain 7.66 to 8.05 (at least 7.0) and idle_current 1.383 uA.
+   * - A-3
+     - An AC-coupled preamplifier input needs a hold element that no simple device gives.
+     - major
+     - Open, for the intra-scene step (R4-1). The remedy is not taken yet.
+     - Not built.
+   * - A-4
+     - A lumped neighbour made with m does not scale cap_cmim.
+     - serious
+     - The neighbours are one simulated pixel whose pin currents current-controlled sources copy at each
+       neighbour's place along the lines; the adaptation cell's array load is lumped the same way.
+     - line_lumping (own row, every corner): the lumped neighbours against 63 pixel instances, worst 0.35% against 2%.
+   * - A-5
+     - The burst budget did not match the drawn rails: 0.6 um Metal2 rails moved a quiet pixel's vdiff
+       by 102 to 120 mV.
+     - serious
+     - vdd and vss are 3.0 um TopMetal2 straps, 0.17 ohm a pixel at the typical sheet resistance.
+     - Not met yet: the burst bench (runs/burst.toml, make burst) takes over 20 minutes a corner and its runs so far gave no figure, so it stands outside the sign-off run and in the open items.

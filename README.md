@@ -26,63 +26,84 @@ is drawn by one gdstk script, and the event receiver is synthesisable SystemVeri
 
 ## Results
 
-The figures come from the sign-off run that `make test` made in a fresh clone on 2026-12-21 (SIGNOFF
-PASS for every configuration in `signoff/`, 17 minutes on 8 cores for the whole of CI). Every
-bench that instantiates the pixel simulated the flat extraction of the drawn core, with the
-coupling between its leaves, and the benches that chain leaves simulated the extracted leaves. The
-adaptation cell (block 5, shared by the array and not drawn) and the request receivers of the
-periphery stay schematics, which is why signoff marks most rows "met on the schematic". The
-schematic column comes from `make schematic` (runs/schematic.md) on the same circuits.
-`signoff/pending` lists no open item, and `signoff run --release` on each configuration in the
-same clone also ended in SIGNOFF PASS.
+The figures come from the sign-off run that `.ci/run` (`make test`) made in a fresh clone of this
+state on 2026-12-21, unless a row names another run. Every bench that instantiates the pixel
+simulated the flat extraction of the drawn core, with the coupling between its leaves and its
+array straps, and the benches that chain leaves simulated the extracted leaves. The adaptation cell
+(block 5, one for the whole array and not drawn) and the request receivers of the periphery stay
+schematics, which is why signoff marks most rows "met on the schematic". The schematic column comes
+from `make schematic` (runs/schematic.md) on the same circuits. The before column is the landed
+channel's fresh-clone run, before the array work. `signoff/pending` lists what is still open.
 
-| row | limit | tt, extracted | worst, extracted | worst, schematic |
-|---|---|---|---|---|
-| gain_2n, vph to vdiff at 2 nA | at least 50 V/V | 64.2 | 62.4 (ss_cold) | 62.7 (ss_cold) |
-| core_gain_2n, own configuration of the core | at least 50 V/V | 64.2 | 62.4 (ss_cold) | |
-| threshold_on | 0.12 to 0.32 | 0.209 | 0.180 (ff_hot), 0.235 (ss_cold) | 0.181, 0.237 |
-| threshold_off | 0.12 to 0.32 | 0.203 | 0.176 (ff_hot), 0.229 (ss_cold) | 0.173, 0.224 |
-| threshold_sigma_on, 30 seeds at tt | at most 0.03 | 0.0068 | | 0.0054 |
-| threshold_sigma_off, 30 seeds at tt | at most 0.03 | 0.0062 | | 0.0054 |
-| latency_1n, +0.5 step at 1 nA | at most 20 us | 2.50 us | 2.77 us (ss_hot) | 2.56 us (ss_hot) |
-| noise_200p at 200 pA and 70 C, an estimate from .noise | at most 0.04 rms | 0.0134 | 0.0135 (ff_hot) | 0.0138 (ff_hot) |
-| idle_current at 20 nA and 3.3 V | at most 2.5 uA | 1.43 uA | | 1.43 uA |
-| noise_200p_stretch | at most 0.025 rms (stretch) | 0.0134 | 0.0135 (ff_hot) | |
-| latency_10n_stretch | at most 5 us (stretch) | 2.08 us | 2.31 us (ss_cold) | 2.11 us (ss_cold) |
-| ramp_on, ramp_off at 20 pA, 2 nA and 20 nA | 3 to 9 events | 4 to 5 | 4 to 6 | 4 to 6 |
-| ramp_wrong | none | 0 | 0 | 0 |
-| threshold_slope_on, threshold_slope_off | 0.9 to 1.1 | 1.014, 1.034 | | 1.000, 1.027 (tt) |
-| photoreceptor_peaking at 20 pA to 20 nA | at most 1 dB | 0 to 0.21 dB | 0.38 dB (ss_cold, 20 nA) | 0.29 dB (ss_cold, 20 nA) |
-| differencing_reset_peaking | at most 1 dB | 0.61 dB | 0.73 dB (ff_hot) | 0.26 dB (ff_hot) |
-| differencing_hold_peaking | at most 1 dB | 0.0005 dB | 0.0008 dB (ss_hot) | 0.0006 dB (ss_hot) |
-| adaptation_corner | at most 0.1 Hz | 0.043 Hz | 0.057 Hz (ff_hot) | 0.057 Hz (ff_hot) |
-| adaptation_peaking | at most 1 dB | 0 dB | 0 dB | |
-| startup_settle | at most 100 ms | 5.9 ms | 6.4 ms (ff_hot) | 5.1 ms (ff_hot), from the bench before its transient started cold (runs/schematic.md) |
-| startup_stuck | none | 0 | 0 | |
-| model_threshold, model ON threshold against the transistors at tt | at most 10% | 2.4% (model against the extracted core) | | |
-| aer_rx_failures, aer_rx_unknown, self-checking testbench and reset test in Icarus | none | 0, 0 | | |
-| aer_rx_violations, after the stock flow | none | 0 | | |
-| aer_rx_setup_slow, aer_rx_hold_slow, 10 MHz, 5% derate | at least 0 ns | 9.68, 0.364 ns | | |
-| aer_rx_setup_fast, aer_rx_hold_fast | at least 0 ns | 9.87, 0.118 ns | | |
+| row | limit | tt, extracted | worst, extracted | worst, schematic | worst before |
+|---|---|---|---|---|---|
+| gain_2n, vph to vdiff at 2 nA | at least 50 V/V | 62.7 | 60.9 (ss_cold) | 61.2 (ss_cold) | 62.4 |
+| threshold_on | 0.12 to 0.32 | 0.214 | 0.184 (ff_hot), 0.241 (ss_cold) | 0.186 (ff_hot) | 0.180, 0.235 |
+| threshold_off | 0.12 to 0.32 | 0.210 | 0.182 (ff_hot), 0.236 (ss_cold) | 0.177 (ff_hot) | 0.176, 0.229 |
+| threshold_sigma_on, 30 seeds at tt | at most 0.03 | 0.0053 | | 0.0058 | 0.0068 |
+| threshold_sigma_off, 30 seeds at tt | at most 0.03 | 0.0059 | | 0.0054 | 0.0062 |
+| latency_1n, +0.5 step at 1 nA | at most 20 us | 2.84 us | 3.11 us (ss_hot) | 2.87 us (ss_hot) | 2.77 us |
+| noise_200p at 200 pA and 70 C, an estimate from .noise on the chained extracted leaves | at most 0.04 rms | 0.0127 | 0.0128 (ff_hot) | 0.0130 (ff_hot) | 0.0135 |
+| idle_current at 20 nA and 3.3 V, with the adaptation cell's share | at most 2.5 uA | 1.383 uA | | 1.383 uA | 1.43 uA |
+| noise_200p_stretch | at most 0.025 rms (stretch) | 0.0127 | 0.0128 (ff_hot) | | 0.0135 |
+| latency_10n_stretch | at most 5 us (stretch) | 2.39 us | 2.64 us (ss_cold) | 2.43 us (ss_cold) | 2.31 us |
+| ramp_on, ramp_off at 20 pA, 2 nA and 20 nA | 3 to 9 events | @RAMPTT@ | @RAMPWORST@ | 3 to 4 | 4 to 6 |
+| ramp_wrong | none | 0 | @RAMPWRONG@ | 0 | 0 |
+| threshold_slope_on, threshold_slope_off | 0.9 to 1.1 | 1.012, 1.019 | | 1.012, 1.036 (tt) | 1.014, 1.034 |
+| photoreceptor_peaking at 20 pA to 20 nA | at most 1 dB | 0 to 0.21 dB | 0.33 dB (ss_cold, 20 nA) | 0.25 dB (ss_cold, 20 nA) | 0.38 dB |
+| differencing_reset_peaking | at most 1 dB | 0.61 dB | 0.73 dB (ff_hot) | 0.26 dB (ff_hot) | 0.73 dB |
+| differencing_hold_peaking | at most 1 dB | 0.0005 dB | 0.0008 dB (ss_hot) | 0.0006 dB (ss_hot) | 0.0008 dB |
+| adaptation_corner, with the 4096-pixel load and 35 pF lines | at most 0.1 Hz | 0.042 Hz | 0.056 Hz (ff_hot) | void (fallback op, see below) | 0.057 Hz |
+| adaptation_peaking | at most 1 dB | 0 dB | 0 dB | void | 0 dB |
+| startup_settle, with the 4095 other pixels lumped on the lines | at most 100 ms | 4.8 ms | 5.2 ms (ff_hot) | 5.2 ms (ff_hot) | 6.4 ms |
+| startup_stuck | none | 0 | 0 | 0 | 0 |
+| model_threshold, model ON threshold against the transistors at tt | at most 10% | 4.9% | | | 2.4% |
+| aer_rx_failures, aer_rx_unknown | none | 0, 0 | | | 0, 0 |
+| aer_rx_violations, after the stock flow | none | 0 | | | 0 |
+| aer_rx_setup_slow, aer_rx_hold_slow, 10 MHz, 5% derate | at least 0 ns | 9.68, 0.364 ns | | | 9.68, 0.364 ns |
+| aer_rx_setup_fast, aer_rx_hold_fast | at least 0 ns | 9.87, 0.118 ns | | | 9.87, 0.118 ns |
+
+Margins to the specification's limits at the worst corner, before and after the array work
+(extracted core):
+
+| row | limit | margin before | margin after |
+|---|---|---|---|
+| gain_2n | at least 50 V/V | 12.4 V/V (ss_cold) | 10.9 V/V (ss_cold) |
+| threshold_on, threshold_off | 0.12 to 0.32 | 0.056 below (OFF, ff_hot), 0.085 above (ON, ss_cold) | 0.062 below (OFF, ff_hot), 0.079 above (ON, ss_cold) |
+| latency_1n | at most 20 us | 17.2 us (ss_hot) | 16.9 us (ss_hot) |
+| noise_200p | at most 0.04 rms | 0.0265 (ff_hot) | 0.0272 (ff_hot) |
+| idle_current | at most 2.5 uA | 1.07 uA, without the adaptation cell's share | 1.12 uA, with the cell's 0.5 nA share |
+
+The gain and the latency lost margin with the segmented bias masters, which put stage 1 at its
+280 nA budget instead of 339 nA: the preamplifier's gain fell from 8.07 to 7.88 at tt and its
+bandwidth with it. VthetaR stays 0.330 V, set once from the first typical gain of 64, so the
+nominal threshold at tt is now 0.204.
 
 Rows of the project's own, from the design review:
 
 | row | limit | tt, extracted | worst, extracted | worst, schematic |
 |---|---|---|---|---|
-| clamp_gain at 200 pA and 70 C | 5 to 10 V/V | 6.29 | 6.27 (ff_hot) | 6.27 (ff_hot) |
+| clamp_gain at 200 pA and 70 C | 5 to 10 V/V | 6.23 | 6.21 (ff_hot) | 6.21 (ff_hot) |
 | vph_slope, 20 pA to 20 nA | within 5% of UT | 1.8% | 2.1% (ff_hot) | 3.2% (ff_hot) |
-| gain_intrascene, pixel at 0.67 nA and 6 nA, mean 2 nA | at least 50 V/V | 57.6 | | 57.9 |
-| preamp_gain | at least 7.0 V/V | 8.07 | 7.85 (ss_cold) | 7.85 (ss_cold) |
-| noise and hold anchors, vdiff - vref | within 50 mV | 35 and 36 mV | 37.5 mV (ss_hot) | 39.6 mV (ss_cold) |
+| gain_intrascene, pixel at 0.67 nA and 6 nA, mean 2 nA | at least 50 V/V | 56.0 | | 56.3 |
+| preamp_gain | at least 7.0 V/V | 7.88 | 7.66 (ss_cold) | 7.66 (ss_cold) |
+| noise and hold anchors, vdiff - vref | within 50 mV | 35 and 36 mV | 39.6 mV (ss_cold) | 39.7 mV (ss_cold) |
 | noise and hold anchors, high-pass corner | at most 0.3 Hz | 0.19 and 0.03 Hz | 0.21 Hz (ff_hot) | 0.22 Hz (ff_hot) |
-| request_logic_level, receiver output above vddd | at most 10% | 3.0% | | 2.0% (tt) |
-| reset_kick, vdiff excursion after one reset at 20 pA | at most 0.05 | 0.0024 | 0.0029 (ff_hot) | 0.0036 (ff_hot) |
-| reset_kick_requests | none | 0 | 0 | |
+| request_logic_level, receiver output above vddd | at most 10% | 2.9% | | 2.0% (tt) |
+| reset_kick, vdiff excursion after one reset at 20 pA | at most 0.05 | 0.0034 | 0.0044 (ff_hot) | 0.0046 (ff_hot) |
+| reset_kick_requests | none | 0 | 0 | 0 |
 | hold_anchor_offset_cold, hold_anchor_corner_cold, at ss and sf, 3.6 V, 0 C (signoff/crossed.toml) | within 50 mV, at most 0.3 Hz | | 38.1 mV, 0.012 Hz | |
-| photoreceptor_phase_margin at 20 pA to 20 nA | at least 45 deg | 60.5 deg (20 nA) | 58.7 deg (ss_cold, 20 nA) | |
-| differencing_reset_phase_margin | at least 45 deg | 56.0 deg | 55.0 deg (ff_hot) | |
-| adaptation_phase_margin_1, adaptation_phase_margin_2 (schematic cell) | at least 45 deg | 90.0, 90.0 deg | 90.0, 90.0 deg | |
-| adaptation_fanout, pixels on one adaptation cell (schematic cell, extracted leaves) | at least 4 | 4 | 4 | |
+| photoreceptor_phase_margin at 20 pA to 20 nA | at least 45 deg | 72.7 deg (20 nA) | 59.2 deg (ss_cold, 20 nA) | 60.1 deg (ss_cold, 20 nA) |
+| differencing_reset_phase_margin | at least 45 deg | 56.0 deg | 55.0 deg (ff_hot) | 59.1 deg (ff_hot) |
+| adaptation_phase_margin_1, adaptation_phase_margin_2, 4096-pixel load and 35 pF lines (schematic cell) | at least 45 deg | 90.0, 90.0 deg | 90.0, 90.0 deg | void |
+| adaptation_buffer_phase_margin_1, _2, each vadc buffer with the array at 0.1, 1 and 10 times the mean and with one pixel | at least 45 deg | 83.8, 83.1 deg | 83.7 (ss_cold), 83.1 deg (tt) | void |
+| adaptation_fanout, pixels at the mean on one cell sized for 4096 (schematic cell, extracted leaves) | at least 4 | 131072 | 131072 | |
+| adaptation_array, replica move with 4096 pixels at a tenth of the mean | at most 2 mV | 0.0074 mV | 0.025 mV (ff_hot) | |
+| event_charge, one acknowledged event at 2 nA, within 50 us of ack | at most 2 pC | 0.32 pC | 0.41 pC (ff_hot) | |
+| line_crosstalk, quiet pixel's vdiff while 63 neighbours step by -1.0 | at most 82.5 mV (VthetaR/4) | 26.1 mV | 31.6 mV (ff_hot) | |
+| line_crosstalk_requests | none | 0 | 0 | |
+| line_lumping, lumped neighbours against 63 pixel instances | at most 2% | 0.25% | 0.35% (ss_cold) | |
+| burst_crosstalk (runs/burst.toml, outside the sign-off run) | at most 82.5 mV, no request | not met yet, see signoff/pending | | |
 
 The threshold sigma runs on the extracted core, which is no easier than the schematics that the
 specification names. `make threshold-cold` gives 0.0074 (ON) and 0.0067 (OFF) over the same 30
@@ -98,18 +119,21 @@ Schematic against extracted, each at its worst corner. The losses over 2% and th
 
 | row | schematic | extracted | change | cause |
 |---|---|---|---|---|
-| differencing_reset_peaking | 0.26 dB (ff_hot) | 0.73 dB (ff_hot) | +0.47 dB | wiring on the amplifier's mirror node (about 3.5 fF on d1) and on vdiff (23 fF with the route to the comparators) lowers the non-dominant poles |
-| photoreceptor_peaking | 0.29 dB (ss_cold, 20 nA) | 0.38 dB | +0.09 dB | 7.9 fF of wiring on vph adds 13% to C_o, and the loop's Q grows with the square root of C_o |
-| latency_1n | 2.56 us (ss_hot) | 2.77 us | +8% | 10 fF of wiring in each comparator and 8.6 fF in the handshake slow the comparator's output stage and the request pull-down |
-| latency_10n_stretch | 2.11 us (ss_cold) | 2.31 us | +10% | as latency_1n |
-| threshold_sigma_on, threshold_sigma_off | 0.0054, 0.0054 | 0.0068, 0.0062 | +25%, +14% | the extracted netlist numbers its devices afresh, so the same 30 seeds give every device other draws; both are a fifth of the limit |
+| differencing_reset_peaking | 0.26 dB (ff_hot) | 0.73 dB (ff_hot) | +0.46 dB | wiring on the amplifier's mirror node (about 3.5 fF on d1) and on vdiff (23 fF with the route to the comparators) lowers the non-dominant poles |
+| differencing_reset_phase_margin | 59.1 deg (ff_hot) | 55.0 deg (ff_hot) | -4.1 deg | as the reset peaking |
+| photoreceptor_peaking | 0.25 dB (ss_cold, 20 nA) | 0.33 dB | +0.08 dB | wiring on vph adds to C_o, and the loop's Q grows with the square root of C_o |
+| latency_1n | 2.87 us (ss_hot) | 3.11 us | +8% | wiring in each comparator and in the handshake slows the comparator's output stage and the request pull-down |
+| latency_10n_stretch | 2.43 us (ss_cold) | 2.64 us | +9% | as latency_1n |
+| threshold_sigma_off | 0.0054 | 0.0059 | +9% | the extracted netlist numbers its devices afresh, so the same 30 seeds give every device other draws (ON goes the other way, 0.0058 to 0.0053) |
+| threshold_off | 0.177 (ff_hot) | 0.182 (ff_hot) | +3% | coupling onto the floating node from vdiff and vo |
 | differencing_hold_peaking | 0.0006 dB | 0.0008 dB | +26% | as the reset peaking, at a negligible level |
-| request_logic_level | 2.0% | 3.0% | +1.0 point | not isolated: the receivers are the same schematics in both runs, so the change comes with the request line's edge from the drawn handshake |
+| request_logic_level | 2.0% | 2.9% | +0.9 point | not isolated: the receivers are the same schematics in both runs, so the change comes with the request line's edge from the drawn handshake |
 
-The gain loses 0.5%: the 0.49 fF from vdiff to the floating node adds to C2 and the 3.0 fF from vo
-adds to C1, which nearly cancel. The thresholds move by at most 2% (threshold_off at ss_cold). The
-noise, anchors, vph slope and reset kick come out slightly better on the extracted netlists, within
-the spread of the junction areas that extraction gives explicitly.
+The gain loses 0.5% (61.2 against 60.9 V/V at ss_cold): the 0.49 fF from vdiff to the floating node
+adds to C2 and the 3.0 fF from vo adds to C1, which nearly cancel. The noise, anchors and reset
+kick come out slightly better on the extracted netlists. On the schematics the adaptation loop
+bench's .op falls back with the 4096-pixel load (see signoff/pending), so its rows have no
+schematic figure to compare.
 
 ### Intra-scene range
 
@@ -126,6 +150,39 @@ at 200 pA above it, so the pixel stays within 20 pA to 20 nA.
 No circuit remedy is in this design. Global adaptation of the pixel's own operating point, as in
 the source paper, would widen it.
 
+## The pixel in an array
+
+The pixel is held to a 64 x 64 array at the drawn pitch: rails and lines fed from two edges and
+decoupled at the periphery, one adaptation cell for all 4096 pixels, a receiver that serves one
+event at a time, and pixels far from the mean. The repairs for that context are these.
+
+- **Event charge.** Every stage of the handshake on refr, rst and rst_n takes its pull-up current
+  from a copy of the vb_refr master, and an ack inverter raises rst at once. One acknowledged event
+  draws 0.26 to 0.41 pC over the four corners instead of 21 to 74 pC, and the event bench prints
+  the charge of each branch. The refractory time is 5.5 to 5.9 us in the pixel from a 0.6 nA master.
+- **Rails and lines.** vdd and vss cross the pitch as 3.0 um TopMetal2 straps, the vadc lines as
+  2.0 um TopMetal2 straps (they stay the stages' source lines), and the gate lines as 0.3 um Metal5
+  straps (see The drawn core). A quiet pixel at mid-span of every line, with 63 neighbours stepping
+  by -1.0, moves its vdiff by at most 31.6 mV against VthetaR/4 = 82.5 mV. The neighbours are one
+  simulated pixel whose pin currents are copied by current-controlled sources at each neighbour's
+  place, which the line_lumping row holds within 0.35% of 63 pixel instances (an instance
+  multiplier would not scale cap_cmim).
+- **Adaptation.** The cell has a pixel-count parameter (4096). An OTA drives the gate of the vadc2
+  sink, so the sink carries only what the pixels return, and both pass devices are sized from the
+  count. 4096 pixels at a tenth of the mean move a replica output by at most 0.025 mV, the loops
+  keep 90 degrees and each buffer at least 83 degrees with 35 pF on each line, and the cell's own
+  2.15 uA adds 0.5 nA to each pixel's idle current.
+- **Bias masters.** Each master is drawn as its slave's series segments, so stage 1 and stage 2
+  carry 280.6 to 281.6 nA at every corner instead of up to 355 nA.
+- **Operating point.** The channel benches hold the adaptation cell's boost on through .op and the
+  first 20 us, so the pA loops' .op converges by construction. `make threshold-sweep`
+  (runs/threshold_sweep.md) ran the threshold bench at VthetaR from 0.10 to 0.50 V with 30 seeds at
+  tt and ss_hot with no fallback.
+
+Still open (signoff/pending): the burst row, whose 65-pixel bench takes over 20 minutes a corner
+and gave no figure yet; the .op of the adaptation loop bench on the schematics; the intra-scene
+rows; and the tile.
+
 ## Model, error budget and datasheet
 
 The datasheet, `doc/datasheet.md`, gives the pins, operating conditions, bias settings, the
@@ -139,18 +196,18 @@ tables from the last sign-off run of the channel and its plots from the records 
   comparator latency, the refractory time, the floating node's leakage drift and seeded noise from
   the .noise spectrum. Its command bench (`tools/model_bench.py`) measures each parameter on the
   transistors at the corner and compares the model's ON threshold with the extracted core's on the
-  same ramp: 2.4% apart at tt, against the limit of 10%.
-- The model alone (`make model`, runs/model.md) gives 4 to 5.5 events per cycle of a 1.0
+  same ramp: 4.9% apart at tt in the fresh-clone sign-off run, against the limit of 10%.
+- The model alone (`make model`, runs/model.md) gives 4 to 5 events per cycle of a 1.0
   peak-to-peak sinusoid at low frequency at 20 pA, 2 nA and 20 nA. It gives no noise events in
   60 s at any of those photocurrents, nor at 200 pA and 70 C. The floating node's leakage gives an
-  OFF event every 26.5 s at 27 C and every 4.3 s at 70 C.
+  OFF event every 26.4 s at 27 C and every 4.2 s at 70 C.
 - The error budget (`make error-budget`, runs/error_budget.md) puts the front-end gain spread
   first (0.0050), then the comparator offsets (0.0022 and 0.0019) and the differencing amplifier's
   offset (0.0016). Their root sum of squares, 0.0057 (ON) and 0.0056 (OFF), accounts for 85% and
   91% of the measured 30-seed sigma. The reset charge injection (9.5 mV at vdiff) is systematic: it
   widens the ON threshold and narrows the OFF threshold by 0.006.
-- One adaptation cell holds four pixels at every corner, because buffer 2 sinks a fixed 1.5 uA
-  and each pixel returns 0.29 uA into vadc2 (see doc/failures.md).
+- One adaptation cell serves the whole 64 x 64 array. Its size is a parameter of the cell
+  (`pixels`, 4096 by default), from which both vadc buffers are sized (see The pixel in an array).
 
 ## Logic
 
@@ -215,12 +272,12 @@ widths (benches/array_straps.spice), and a test holds them to the layout script'
 
 | configuration | block | row on that block alone | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| signoff/photoreceptor.toml | photoreceptor | clamp gain at 200 pA, 5 to 10 V/V | 6.49 | 6.63 | 6.27 |
-| signoff/preamp.toml | preamp | gain from vph to vo, at least 7.0 V/V | 8.12 | 7.90 | 8.29 |
+| signoff/photoreceptor.toml | photoreceptor | clamp gain at 200 pA, 5 to 10 V/V | 6.43 | 6.58 | 6.21 |
+| signoff/preamp.toml | preamp | gain from vph to vo, at least 7.0 V/V | 7.94 | 7.72 | 8.13 |
 | signoff/differencing.toml | differencing | reset peaking, at most 1 dB | 0.60 dB | 0.55 dB | 0.72 dB |
 | signoff/comparator.toml | comparator | trip point against inn at 1.17 and 1.83 V, within 3 mV | 0.12, 0.11 mV | 0.12, 0.11 mV | 0.11, 0.10 mV |
 | signoff/handshake.toml | handshake | refractory time at 0.6 nA, 3 to 10 us | 5.47 us | 5.70 us | 5.28 us |
-| signoff/pixel.toml | pixel | gain at 2 nA, at least 50 V/V | 64.2 | 62.4 | 65.4 |
+| signoff/pixel.toml | pixel | gain at 2 nA, at least 50 V/V | 62.7 | 60.9 | 64.0 |
 
 Each of these is of kind analog: zero DRC errors in the kit's KLayout deck, an LVS match by Magic
 and netgen, and C extraction.
@@ -255,6 +312,9 @@ Runs outside CI, each recorded under `runs/` with the command that made it:
 | `make error-budget` | the threshold error budget from 30-seed runs of the blocks at tt (runs/error_budget.md) |
 | `make curves` | bandwidth and latency against photocurrent, the noise spectrum and the threshold samples on transistors (runs/curves.md; run `make error-budget` first) |
 | `make datasheet` | the datasheet's plots from runs/, and its electrical and loop tables from the last sign-off run of the channel |
+| `make threshold-sweep` | the threshold and its 30-seed sigma against VthetaR from 0.10 to 0.50 V at tt and ss_hot, with any operating-point fallback counted (runs/threshold_sweep.md) |
+| `make burst` | the burst-crosstalk row at the four corners, too long for the sign-off run (runs/burst.md) |
+| `make abutment` | the kit's DRC deck on a 3 x 3 array of abutted cores (runs/abutment.md) |
 | `make aer-rx-sim`, `make aer-rx-flow` | aer_rx's testbench and reset test in Icarus, and its stock OpenROAD flow, by hand |
 
 `make layout` draws the core into `build/gds/` and `doc/core_layout.png`. `make tables` sweeps the

@@ -66,14 +66,16 @@ The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 70 C) and
 ## Bias settings
 
 Each bias line is the gate of a diode-connected master of the slave's own type, fed by the current
-below, so a corner moves the line's voltage and not the slave's current.
+below, so a corner moves the line's voltage and not the slave's current. A slave drawn as series
+segments has a master of the same segments. The slave currents are those of the supply bench and
+`make preamp-op` at the four corners.
 
 | line | master | current into the master | slave current in the pixel |
 |---|---|---|---|
-| vg_pr | replica of the photoreceptor load (0.4u/10u PMOS, 80 nA) and feedback transistor (5u/0.5u, 2 fingers, 20 nA) | 80 nA and 20 nA | about 100 nA in the clamp load |
-| vb_sf | 2u/8u NMOS | 100 nA | 100 nA in each follower |
-| vref1 | 0.4u/20u NMOS, a copy of load 1 | 280 nA | 280 nA in stage 1 |
-| vref2 | 0.4u/10u PMOS, a copy of load 2 | 280 nA | 280 nA in stage 2 |
+| vg_pr | replica of the photoreceptor load (two 0.4u/5u PMOS in series, 80 nA) and feedback transistor (5u/0.5u, 2 fingers, 20 nA) | 80 nA and 20 nA | about 100 nA in the clamp load |
+| vb_sf | two 2u/4u NMOS in series, as the preamplifier's sink | 100 nA | 100.6 to 102.2 nA in each follower |
+| vref1 | four 0.4u/5u NMOS in series, a copy of load 1 | 280 nA | 280.6 to 281.2 nA in stage 1 |
+| vref2 | two 0.4u/5u PMOS in series, a copy of load 2 | 280 nA | 281.5 to 281.6 nA in stage 2 |
 | vb_diff | 0.5u/4u NMOS | 60 nA | differencing amplifier |
 | vb_cmp | 0.5u/4u NMOS | 100 nA | each comparator |
 | vb_refr | 0.3u/4u PMOS | 0.6 nA | refractory recharge and the current limit of each handshake stage, about 5.5 us |
@@ -83,7 +85,8 @@ below, so a corner moves the line's voltage and not the slave's current.
 
 The thresholds are set once from the typical gain: VthetaR = 0.20 · A_T · UT = 0.330 V with
 A_T = 64 and UT = 25.9 mV, so von = 1.17 V and voff = 1.83 V around vref = 1.5 V, each line driven
-through 10 kOhm. The same settings hold at every corner, and the thresholds are untrimmed.
+through 10 kOhm. The same settings hold at every corner, and the thresholds are untrimmed. The
+segmented masters lowered the typical gain to 62.7 V/V, so the nominal threshold at tt is now 0.204.
 
 ## Electrical characteristics
 
@@ -199,13 +202,13 @@ every parameter on the transistors at the same corner, then runs the model and t
 
 | figure | tt | tt at 70 C | source |
 |---|---|---|---|
-| model ON threshold against the transistors | 2.4% | 1.0% | model and extracted core, `make model` (runs/model.md) |
-| A_T | 64.2 | 64.7 | extracted core |
-| photoreceptor pole per ampere | 2.64e14 Hz/A | 2.22e14 Hz/A | extracted leaves |
-| chain pole (preamplifier and held differencing stage) | 72 kHz | 63 kHz | extracted leaves |
-| refractory time | 6.3 us | 6.3 us | extracted handshake |
+| model ON threshold against the transistors | 5.0% | 4.0% | model and extracted core, `make model` (runs/model.md) |
+| A_T | 62.6 | 63.3 | extracted core |
+| photoreceptor pole per ampere | 2.63e14 Hz/A | 2.20e14 Hz/A | extracted leaves |
+| chain pole (preamplifier and held differencing stage) | 54 kHz | 47 kHz | extracted leaves |
+| refractory time | 4.8 us | 4.6 us | extracted core |
 | leakage drift of vdiff | 0.012 V/s | 0.075 V/s | extracted differencing leaf |
-| input-referred noise at 200 pA | 0.0144 rms | 0.0134 rms | extracted leaves, .noise |
+| input-referred noise at 200 pA | 0.0137 rms | 0.0127 rms | extracted leaves, .noise |
 
 The row model_threshold (at most 10% at tt) is judged in the sign-off run, and the electrical
 table above gives its figure.
@@ -213,16 +216,16 @@ table above gives its figure.
 ### Leak and noise events
 
 The floating node's junction leakage drifts vdiff toward the OFF threshold. From the drift alone the
-model gives an OFF event every 26.5 s at 27 C and every 4.3 s at 70 C. Its 60 s runs at constant
+model gives an OFF event every 26.4 s at 27 C and every 4.2 s at 70 C. Its 60 s runs at constant
 light, with noise, count 2 OFF events at 27 C (at 20 pA, 200 pA, 2 nA and 20 nA alike) and 15 at
 200 pA and 70 C, and no ON event. The noise adds no events, because the thresholds lie at least
 11 times its rms away (0.018 rms at 20 pA). Source: the model, `make model` (runs/model.md).
 
 ### Events per cycle
 
-A sinusoid of 0.5 in natural-log intensity (1.0 peak to peak) gives 4 to 5.5 ON and OFF events per
+A sinusoid of 0.5 in natural-log intensity (1.0 peak to peak) gives 4 to 5 ON and OFF events per
 cycle at low frequency at every photocurrent. At 20 pA the count halves near 3 kHz, below the
-photoreceptor's 5.3 kHz bandwidth. At 2 nA and 20 nA the chain pole near 72 kHz limits it, and
+photoreceptor's 5.3 kHz bandwidth. At 2 nA and 20 nA the chain pole near 54 kHz limits it, and
 one event per cycle remains at 30 kHz. Source: the model, `make model` (runs/model.md).
 
 ![events per cycle](events_per_cycle.png)
@@ -251,8 +254,11 @@ The ON and OFF thresholds of the 30 mismatch seeds at tt on the extracted core, 
 
 ## Layout
 
-The core (blocks 1 to 4 with their capacitors) measures 46.1 x 46.0 um, drawn by `layout/core.py`
-from the kit's PCells. C1 and C2 are the inner 3 x 3 of twenty-five 20 fF cap_cmim units, C2 in the
+The core (blocks 1 to 4 with their capacitors) is drawn on a pitch of 46.4 x 46.4 um (2153 um2) by
+`layout/core.py` from the kit's PCells. The rails and shared lines cross the pitch as straps, so
+abutted cores join them along a row: vdd and vss 3.0 um and vadc1 and vadc2 2.0 um of TopMetal2
+(0.17 and 0.26 ohm a pixel at the typical sheet resistance), the gate lines 0.3 um of Metal5
+(13.6 ohm a pixel). A 3 x 3 array of abutted cores has no DRC error (`make abutment`). C1 and C2 are the inner 3 x 3 of twenty-five 20 fF cap_cmim units, C2 in the
 centre, with the floating node on their shared Metal5 plate over a vss Metal4 shield. Every leaf
 and the assembled core have zero DRC errors and an LVS match in their own sign-off
 configurations. The photodiode is a terminal (pd).
@@ -269,14 +275,18 @@ times the mean is in the electrical table.
 
 ## Adaptation cell
 
-One adaptation cell holds four pixels at every corner: with five, the replica output of loop 2
-moves by more than 2 mV from its one-pixel value, because its buffer sinks a fixed 1.5 uA and each
-pixel's stage 2 returns about 0.29 uA into vadc2. A larger array needs either one cell for every
-four pixels or a larger sink in buffer 2 (xsink2, 15 copies of the vb_sf master), about three
-more copies for each further pixel. Loop 1's buffer sources its current through a pass device and
-showed no limit up to the eight pixels run. The per-pixel vadc currents are in the electrical
-table. Source: the fanout bench of the sign-off run, adaptation cell as schematic with the extracted
-photoreceptor and preamplifier leaves.
+One adaptation cell serves the whole array. Its pixel count is a parameter (`pixels`, 4096), from
+which both vadc buffers are sized: buffer 1's pass device as 10 um for every 16 pixels, and buffer
+2's sink, driven by an OTA so that it carries only what the pixels return, as 10 um for every 32
+pixels. With every pixel at a tenth of the mean the lines carry 2.2 to 2.3 mA (vadc1) and 3.1 to
+3.9 mA (vadc2). The cell's own supply current is 2.15 uA at tt, 0.5 nA for each of 4096 pixels,
+which the idle row includes. 4096 pixels at a tenth of the mean move a replica output by at most
+0.025 mV, and one cell drives 131072 pixels at the mean before a replica output moves by 2 mV.
+Each vadc line is taken as 35 pF (64 rows of 2.94 mm and the feeds along two edges at 0.18 fF/um),
+and with it the loops keep 90 degrees and each buffer at least 83 degrees of phase margin. Source:
+the fanout, adaptation_loop and supply benches of the fresh-clone sign-off run, the cell as a
+schematic with the extracted photoreceptor and preamplifier leaves, the array lumped by
+current-controlled copies of one front end's pin currents.
 
 ## Extraction losses
 
@@ -286,11 +296,13 @@ corner. Losses over 2%:
 | row | schematic | extracted | cause |
 |---|---|---|---|
 | differencing reset peaking | 0.26 dB | 0.73 dB | wiring on the amplifier's mirror node and on vdiff |
-| photoreceptor peaking | 0.29 dB | 0.38 dB | 7.9 fF of wiring on vph adds 13% to C_o |
-| latency at 1 nA | 2.56 us | 2.77 us | wiring in the comparators and the handshake |
-| threshold sigma | 0.0054 | 0.0068 | the extracted netlist numbers its devices afresh, so the same seeds give other draws |
+| photoreceptor peaking | 0.25 dB | 0.33 dB | wiring on vph adds to C_o |
+| latency at 1 nA | 2.87 us | 3.11 us | wiring in the comparators and the handshake |
+| threshold sigma, OFF | 0.0054 | 0.0059 | the extracted netlist numbers its devices afresh, so the same seeds give other draws |
+| threshold_off at ff_hot | 0.177 | 0.182 | coupling onto the floating node |
 
-The gain loses 0.5% and the thresholds move by at most 2%.
+The gain loses 0.5% (61.2 against 60.9 V/V at ss_cold). Schematic figures from `make schematic`
+and extracted ones from the fresh-clone sign-off run, both on the circuits of the array work.
 
 ## Periphery duties
 

@@ -82,3 +82,6 @@ Each entry gives what failed, its cause and its fix. Attempts at a limit that is
 - One pixel on a full 35 to 70 pF vadc line leaves the buffers only 36 to 57 degrees, because they rely on the array's conductance once the line capacitance is there. The array never runs that way. One pixel without the line gives 83.5 to 85 degrees, and the array on the line 87.4 to 91.6 degrees.
 - On the schematics (`make schematic`), the .op of the adaptation_loop bench with the lumped 4096-pixel load fell back to a transient op at every corner and left the replica outputs about 1 V from their references, so its corner, peaking and phase margins are void there. The extracted leaves converge at all four corners. None of these mended the schematic case (tt, one run each): gminsteps = 100, srcsteps = 100 with itl1 = 1000, gmin = 1e-18, pivtol = 1e-20 with vntol = 1e-7, a .nodeset on the new OTA output of buffer 2, and a dc sweep of the boost line from 1.2 V to 0 before .op (ngspice starts each .op afresh). Boost during .op, which mends the channel's transients, does not serve an .ac of the unboosted loops. The case stays open.
 - The supply bench's second cell, which carries the lumped array, fell back to a transient op on the schematics and read 4.76 uA. It is now boosted through .op like the channel's own cell, and converges on both netlists (1.383 uA at tt).
+- The array straps and the redrawn handshake were drawn apart and each was DRC clean alone. Assembled, the vb_refr drop's Metal3 pad sat 0.15 um from rst's stack below the handshake's pins (M3.b). vb_refr now leaves the handshake on Metal2 to the left before it climbs to its strap, and the core and a 3 x 3 array of abutted cores are DRC clean.
+- The burst bench (64 pixels with pending requests served one at a time and a quiet pixel, all instances of the extracted core) takes over 20 minutes a corner, far over the sign-off run's budget, and its first runs at tt gave no figure: no burst pixel held a request when the sequencer started, so the bench voided its figure to 1000 mV. It is kept outside the sign-off run (runs/burst.toml, `make burst`) and stands in the open items with no figure yet.
+- In the fan-out bench the last count, 262144 pixels (64 times the array), falls back to a transient op at ss_cold and rails the replica. Buffer 1's pass device has no headroom for that load, so the count stops at 131072 there; the fallback is outside the array that the cell is sized for.
