@@ -27,7 +27,7 @@ vreset reset_n 0 pwl(0 0 5u 0 5.01u {vddd})
 vforce force 0 pwl(0 {vddd} 50u {vddd} 50.01u 0 2.8m 0 2.80001m {vddd} 2.81m {vddd} 2.81001m 0)
 * d_cosim cannot step back in time. Every event reaches aer_rx through a bridge with a delay, so the
 * analog step that saw an edge is accepted before aer_rx hears of it; a rejected step withdraws the event.
-.model to_logic adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=100n fall_delay=100n)
+.model to_logic adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=50n fall_delay=50n)
 .model to_level dac_bridge(out_low=0 out_high={vddd} t_rise=5n t_fall=5n)
 .model count_level dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)
 .model receiver d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/aer_rx.vvp"]

@@ -176,7 +176,11 @@ twice the mismatch, but it is far from the thresholds (0.20 is 15 times its rms)
 
 From `make threshold-sweep` (runs/threshold_sweep.md): the threshold bench on the extracted core
 with 30 fixed mismatch seeds at each setting of VthetaR, at tt and ss_hot. Every run converged
-without ngspice's transient fallback. The thresholds are natural-log contrast, each cell the mean
+without ngspice's transient fallback. The sweep ran with the segmented masters and the boosted
+operating point, before the starved handshake, the array-sized adaptation cell and the straps
+were merged, and was not run again after them. At 0.33 V the sign-off run of the final circuit
+gives 0.214 (ON) and 0.210 (OFF) at tt with sigma 0.0053 and 0.0059, against 0.216, 0.208, 0.0071
+and 0.0063 in the sweep. The thresholds are natural-log contrast, each cell the mean
 and then the sigma.
 
 | VthetaR (V) | ON, tt | OFF, tt | ON, ss_hot | OFF, ss_hot |
