@@ -47,8 +47,8 @@ channel's fresh-clone run, before the array work. `signoff/pending` lists what i
 | idle_current at 20 nA and 3.3 V, with the adaptation cell's share | at most 2.5 uA | 1.383 uA | | 1.383 uA | 1.43 uA |
 | noise_200p_stretch | at most 0.025 rms (stretch) | 0.0127 | 0.0128 (ff_hot) | | 0.0135 |
 | latency_10n_stretch | at most 5 us (stretch) | 2.39 us | 2.64 us (ss_cold) | 2.43 us (ss_cold) | 2.31 us |
-| ramp_on, ramp_off at 20 pA, 2 nA and 20 nA | 3 to 9 events | @RAMPTT@ | @RAMPWORST@ | 3 to 4 | 4 to 6 |
-| ramp_wrong | none | 0 | @RAMPWRONG@ | 0 | 0 |
+| ramp_on, ramp_off at 20 pA, 2 nA and 20 nA | 3 to 9 events | 4 to 5 | 4 to 5 over the eleven runs judged; ff_hot at 20 nA printed 5 and 6 but is voided by a d_cosim time reversal (signoff/pending) | 3 to 4 | 4 to 6 |
+| ramp_wrong | none | 0 | 0 over the eleven runs judged | 0 | 0 |
 | threshold_slope_on, threshold_slope_off | 0.9 to 1.1 | 1.012, 1.019 | | 1.012, 1.036 (tt) | 1.014, 1.034 |
 | photoreceptor_peaking at 20 pA to 20 nA | at most 1 dB | 0 to 0.21 dB | 0.33 dB (ss_cold, 20 nA) | 0.25 dB (ss_cold, 20 nA) | 0.38 dB |
 | differencing_reset_peaking | at most 1 dB | 0.61 dB | 0.73 dB (ff_hot) | 0.26 dB (ff_hot) | 0.73 dB |
