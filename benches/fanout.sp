@@ -31,21 +31,19 @@ xarray vg_pr vb_pr vb_sf vadc1_pixels vadc2_pixels vdd 0 array_load copies={copi
 * more than 2 mV from its value with one pixel, which keeps the loops' own offset out of the figures.
 
 * FAN-OUT AT THE MEAN
-* The cell is built for 4096 pixels at a tenth of the mean, so at the mean it drives far more.
-let counts = vector(10)
+* The cell is built for 4096 pixels at a tenth of the mean, so at the mean it drives more. The sweep
+* stops at four times that count. Far beyond it (64 times, at ss_cold) the buffers run out and .op
+* found no solution without ngspice's transient fallback, and such a count says nothing of the cell.
+let counts = vector(6)
 let counts[0] = 1
 let counts[1] = 1024
 let counts[2] = 2048
 let counts[3] = 4096
 let counts[4] = 8192
 let counts[5] = 16384
-let counts[6] = 32768
-let counts[7] = 65536
-let counts[8] = 131072
-let counts[9] = 262144
 let driven = 0
 let index = 0
-repeat 10
+repeat 6
   let count = counts[index]
   alterparam copies = $&count
   reset
@@ -83,7 +81,7 @@ else
   echo "pixels_driven = $&most"
 end
 * A count that holds at the last step says only that the cell drives at least that many.
-if driven eq 10
+if driven eq 6
   echo "every count held, so pixels_driven is a lower bound"
 end
 
