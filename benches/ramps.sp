@@ -20,8 +20,8 @@ xchannel logi ack_logic rx_on rx_off vref von voff vddd vdd 0 channel iph={iph} 
 * RECEIVER AND RESET
 * The bench adds its own ack pulses to aer_rx's ack: high for the first 50 us, so the pixel leaves
 * power-up in reset, and for 10 us before the second ramp, so each ramp starts from a reset.
-* The clock only reaches aer_rx. A sine has no breakpoints, and tmax = 0.2 us gives each half period
-* its own timepoints, so the bridge sees every edge without forcing the solver into tiny steps.
+* A sine clock has no breakpoints, and tmax = 0.2 us gives each half period its own timepoints, so
+* the bridge sees every edge without forcing the solver into tiny steps.
 vclock clock 0 sin({vddd/2} {vddd/2} 1meg)
 vreset reset_n 0 pwl(0 0 5u 0 5.01u {vddd})
 vforce force 0 pwl(0 {vddd} 50u {vddd} 50.01u 0 2.8m 0 2.80001m {vddd} 2.81m {vddd} 2.81001m 0)
@@ -34,6 +34,17 @@ vforce force 0 pwl(0 {vddd} 50u {vddd} 50.01u 0 2.8m 0 2.80001m {vddd} 2.81m {vd
 ain [clock reset_n rx_on rx_off] [dclock dreset_n dreq_on_n dreq_off_n] to_logic
 arx [dclock dreset_n dreq_on_n dreq_off_n] [dack on7 on6 on5 on4 on3 on2 on1 on0 off7 off6 off5 off4 off3 off2 off1 off0] receiver
 aack [dack] [ack_receiver] to_level
+
+* EDGE BREAKPOINTS
+* d_cosim cuts a step that spans an aer_rx output by more than its 1 ns delay back to the clock edge,
+* and a retry shortened by the truncation-error check can end before the edge Icarus has already run
+* (a time reversal). While a request or ack is up, each clock edge therefore sets a breakpoint 0.1 ns
+* after it, inside that delay. Idle edges set none, so the clock keeps its long steps.
+.model edge_gate d_and(rise_delay=0.1n fall_delay=0.1n)
+aidle [dreq_on_n dreq_off_n ~dack] idle edge_gate
+aedge [dclock ~idle] edge edge_gate
+aedge_level [edge] [edge_level] count_level
+redge edge_level 0 1meg
 
 * The bench's own ack pulses join aer_rx's ack on the analog side. Event-driven nodes are low during
 * .op, so only an analog level can hold the pixel in reset there and give the floating node its DC path.
