@@ -86,4 +86,4 @@ Each entry gives what failed, its cause and its fix. Attempts at a limit that is
 - The array straps and the redrawn handshake were drawn apart and each was DRC clean alone. Assembled, the vb_refr drop's Metal3 pad sat 0.15 um from rst's stack below the handshake's pins (M3.b). vb_refr now leaves the handshake on Metal2 to the left before it climbs to its strap, and the core and a 3 x 3 array of abutted cores are DRC clean.
 - The burst bench (64 pixels with pending requests served one at a time and a quiet pixel, all instances of the extracted core) takes over 20 minutes a corner, far over the sign-off run's budget, and its first runs at tt gave no figure: no burst pixel held a request when the sequencer started, so the bench voided its figure to 1000 mV. It is kept outside the sign-off run (runs/burst.toml, `make burst`) and stands in the open items with no figure yet.
 - In the fan-out bench the last count, 262144 pixels (64 times the array), falls back to a transient op at ss_cold and rails the replica. Buffer 1's pass device has no headroom for that load, so the count stops at 131072 there; the fallback is outside the array that the cell is sized for. The sign-off run still printed the fallback note, so the sweep now ends at 16384 pixels, four times the 4096 that the cell is sized for, and every count's .op converges at the four corners (`signoff sim signoff/davpixel.toml fanout --corner tt,ss_cold,ss_hot,ff_hot`, extracted leaves).
-- The ramps run at ff_hot and 20 nA ended with d_cosim reporting a time reversal in the Icarus shim near 2.306 ms, so signoff voids it, although the run completes and prints 5 ON and 6 OFF events with none wrong. At that moment the down ramp has just ended and vdiff creeps up to 1.8308 V, on voff (1.83 V), so the OFF comparator fires on a marginal crossing and ngspice rejects steps after aer_rx has already run to their end. The previous handshake never left vdiff there. Attempts, each on that run alone: bridges into aer_rx delayed by 100 ns instead of 50 ns; ack's bridge edges of 20 ns instead of 5 ns; a hysteresis of 0.4 to 0.6 vddd on the input bridges; a step limit of 0.1 us instead of 0.2 us. Each still reversed time at 1.97 to 2.31 ms. The bench is kept as it was, and the three ramp rows stand in the open items for that run.
+- The ramps run at ff_hot and 20 nA ended with d_cosim reporting a time reversal in the Icarus shim near 2.306 ms, so signoff voids it, although the run completes and prints 5 ON and 6 OFF events with none wrong. At that moment the down ramp has just ended and vdiff creeps up to 1.8308 V, on voff (1.83 V), so the OFF comparator fires on a marginal crossing and ngspice rejects steps after aer_rx has already run to their end. The previous handshake never left vdiff there. Attempts, each on that run alone: bridges into aer_rx delayed by 100 ns instead of 50 ns; ack's bridge edges of 20 ns instead of 5 ns; a hysteresis of 0.4 to 0.6 vddd on the input bridges; a step limit of 0.1 us instead of 0.2 us. Each still reversed time at 1.97 to 2.31 ms. None of these mended it, because the cause is on aer_rx's output side, which the input delays do not touch. aer_rx raised ack on a clock edge inside an analog step of several ns; d_cosim cut the step back to 0.33 ns after the edge, and the retried first-order step, shortened again by the truncation-error check, ended 0.61 ns before the edge that Icarus had already run. While a request or ack is up, each clock edge now sets a breakpoint 0.1 ns after it, inside d_cosim's 1 ns output delay. The step count rose by 1.2%, and the 12 runs at the four corners and three photocurrents finish without a message (4 to 5 ON and 4 to 6 OFF events, none wrong). A 250 ns output delay of d_cosim also mended it but moved every ack by a quarter of a receiver cycle, and a breakpoint at every clock edge doubled the timepoints, so neither was taken.
