@@ -6,10 +6,6 @@ adaptation_loop: closed-loop response of both adaptation loops and loop gain of 
 .include benches/array_load.spice
 .include cells/adaptation.spice
 
-* The pA-level amplifiers need more Newton steps and a gmin stepping that ends far below their own
-* conductances, or .op falls back to a transient op.
-.options itl1=500 gmin=1e-18
-
 .param iph_mean=2n
 .param copies=4096
 .param ratio=1
@@ -20,7 +16,21 @@ vmean mean 0 0
 xmean_photodiode pdm mean 0 photodiode iph={iph_mean}
 xbias_frontend vg_pr vb_pr vb_sf vref1_bias vref2_bias vdd 0 bias_frontend
 xbias_adaptation vb_fb vdd 0 bias_adaptation
-vboost boost 0 0
+venable boost_enable 0 {vdd}
+xboost boost boost_enable vdd 0 boost_driver
+
+* BIAS LINES AT DC
+* In the gmin stepping of .op the array's copies multiply the shunt on the lumped pixel's gate pins by
+* 4095, which drags vg_pr, vb_pr and vb_sf far from their masters' values. An unloaded twin of the
+* masters holds each line through an inductor, a short at DC and open in every .ac, so the lines'
+* impedance is still that of the real masters.
+xbias_twin twin_vg_pr twin_vb_pr twin_vb_sf twin_vref1 twin_vref2 vdd 0 bias_frontend
+etwin_vg_pr twin_drive_vg_pr 0 twin_vg_pr 0 1
+ltwin_vg_pr twin_drive_vg_pr vg_pr 1e30
+etwin_vb_pr twin_drive_vb_pr 0 twin_vb_pr 0 1
+ltwin_vb_pr twin_drive_vb_pr vb_pr 1e30
+etwin_vb_sf twin_drive_vb_sf 0 twin_vb_sf 0 1
+ltwin_vb_sf twin_drive_vb_sf vb_sf 1e30
 
 * STIMULUS
 * A small signal in series with each reference. The loop answers with a low-pass whose -3 dB point is
@@ -37,6 +47,20 @@ xadaptation pdm vg_pr vb_pr vb_sf vref1 vref2 vb_fb boost vadc1 vadc2 vdd 0 adap
 xarray vg_pr vb_pr vb_sf vadc1 vadc2 vdd 0 array_load copies={copies} iph={iph_mean*ratio} cline={line}
 iline1 0 vadc1 dc 0 ac 0
 iline2 0 vadc2 dc 0 ac 0
+
+* HOLD PINS
+* With boost off, each hold node is set by a sub-pA amplifier alone, and Newton cannot settle it. Each
+* hold node is therefore held at DC through an inductor (1e30 H is 6e26 ohm at 0.1 mHz, against 3e13
+* ohm of the 60 pF integrator), from a source, a trim source for the correction and a resistor that is
+* opened for the boosted .op. The pins reach the hold nodes by their flattened names.
+vpin1 pin1 0 0
+vtrim1 trim1 pin1 0
+rpin1 trim1 choke1 1e30
+lpin1 choke1 xadaptation.hold1 1e30
+vpin2 pin2 0 0
+vtrim2 trim2 pin2 0
+rpin2 trim2 choke2 1e30
+lpin2 choke2 xadaptation.hold2 1e30
 
 .control
 * LOADS
@@ -74,22 +98,78 @@ repeat 4
   alterparam ratio = $&ratio_now
   alterparam line = $&line_now
   reset
+
+  * BOOSTED OPERATING POINT
+  * With boost on, every node of the amplifiers carries nA, so .op converges, and the hold nodes sit
+  * within 3 mV of their boost-off values.
   op
+  set hold1 = $&v(xadaptation.hold1)
+  set hold2 = $&v(xadaptation.hold2)
+
+  * BOOST OFF, HOLD NODES PINNED
+  * One Newton step from the pins' residual currents and their slopes against a 2 mV trim puts each
+  * hold node where its own amplifier balances it. A negative slope is a loop with the wrong sign.
+  alter venable dc = 0
+  alter vpin1 dc = $hold1
+  alter vpin2 dc = $hold2
+  alter rpin1 = 1
+  alter rpin2 = 1
+  op
+  let residual1 = i(lpin1)
+  let residual2 = i(lpin2)
+  set residual1 = $&residual1
+  set residual2 = $&residual2
+  alter vtrim1 dc = 2e-3
+  op
+  let slope11 = (i(lpin1) - ($residual1)) / 2e-3
+  let slope21 = (i(lpin2) - ($residual2)) / 2e-3
+  set slope11 = $&slope11
+  set slope21 = $&slope21
+  alter vtrim1 dc = 0
+  alter vtrim2 dc = 2e-3
+  op
+  let slope12 = (i(lpin1) - ($residual1)) / 2e-3
+  let slope22 = (i(lpin2) - ($residual2)) / 2e-3
+  let determinant = ($slope11) * slope22 - slope12 * ($slope21)
+  let trim1 = (slope12 * ($residual2) - slope22 * ($residual1)) / determinant
+  let trim2 = (($slope21) * ($residual1) - ($slope11) * ($residual2)) / determinant
+  let steady = ($slope11 gt 0) * (slope22 gt 0) * (abs(trim1) lt 20e-3) * (abs(trim2) lt 20e-3)
+  set slope22 = $&slope22
+  set trim1 = $&trim1
+  set trim2 = $&trim2
+  set steady = $&steady
+  if $steady eq 1
+    alter vtrim1 dc = $trim1
+    alter vtrim2 dc = $trim2
+    op
+  end
+
+  * A hold node left more than 1 mV from balance is held by its pin and not by its loop, as with a
+  * loop at a rail or an amplifier out of current.
+  let balance1_mv = i(lpin1) / ($slope11) * 1000
+  let balance2_mv = i(lpin2) / ($slope22) * 1000
+  let shift1_mv = (v(xadaptation.hold1) - $hold1) * 1000
+  let shift2_mv = (v(xadaptation.hold2) - $hold2) * 1000
   let vadc1_v = v(vadc1)
   let vadc2_v = v(vadc2)
   let error1_mv = (v(xadaptation.vo1) - v(vref1)) * 1000
   let error2_mv = (v(xadaptation.vo) - v(vref2)) * 1000
   echo "load $&count pixels at $&ratio_now of the mean: vadc1_v $&vadc1_v vadc2_v $&vadc2_v error1_mv $&error1_mv error2_mv $&error2_mv"
+  echo "load $&count pixels at $&ratio_now of the mean: hold shift from boost on $&shift1_mv and $&shift2_mv mV, left from balance $&balance1_mv and $&balance2_mv mV"
   if index eq 0
     echo "vadc1_v = $&vadc1_v"
     echo "vadc2_v = $&vadc2_v"
     echo "error1_mv = $&error1_mv"
     echo "error2_mv = $&error2_mv"
+    echo "hold1_shift_mv = $&shift1_mv"
+    echo "hold2_shift_mv = $&shift2_mv"
   end
 
-  * A loop whose replica output is far from its reference at .op (a rail, or a reversed amplifier) has
-  * no corner to measure, so every figure is set to fail and the .ac is skipped.
-  let settled = (abs(error1_mv) lt 50) * (abs(error2_mv) lt 50)
+  * A loop whose replica output is far from its reference (a rail, or a reversed amplifier), or whose
+  * hold node is not held by its own amplifier, has no corner to measure, so every figure is set to
+  * fail and the .ac is skipped.
+  let settled = (abs(error1_mv) lt 50) * (abs(error2_mv) lt 50) * $steady
+  let settled = settled * (abs(balance1_mv) lt 1) * (abs(balance2_mv) lt 1)
   if settled eq 0
     echo "a loop did not settle at .op with this load, so its corner, peaking and phase margins are void"
     set void = 1
