@@ -108,7 +108,8 @@ repeat 4
 
   * BOOST OFF, HOLD NODES PINNED
   * One Newton step from the pins' residual currents and their slopes against a 2 mV trim puts each
-  * hold node where its own amplifier balances it. A negative slope is a loop with the wrong sign.
+  * hold node where its own amplifier balances it. A negative slope is a loop with the wrong sign, and
+  * a step over 20 mV leaves the amplifiers' linear range.
   alter venable dc = 0
   alter vpin1 dc = $hold1
   alter vpin2 dc = $hold2
