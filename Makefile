@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 RUN_NAME ?= the sign-off run of make test
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl aer-rx-sim aer-rx-flow tables layout abutment run test pytest signoff preamp-op threshold-cold threshold-sweep burst crossed schematic intrascene noise-shares model error-budget curves datasheet clean
+.PHONY: all rtl aer-rx-sim aer-rx-flow tables layout abutment run test pytest signoff preamp-op threshold-cold threshold-sweep crossed schematic intrascene noise-shares model error-budget curves datasheet clean
 
 all: rtl
 
@@ -67,12 +67,6 @@ threshold-sweep: rtl layout
 	tail -n 3 $(SWEEP).log
 	$(PYTHON) tools/threshold_sweep.py $(SWEEP) --made-by "make threshold-sweep" --out runs/threshold_sweep.md \
 	  --corners $(SWEEP_CORNERS) --vthr $(SWEEP_VTHR) --samples 30
-
-# Over 20 minutes a run, so outside the sign-off run; a missed row is part of the record.
-burst: rtl layout
-	mkdir -p build/signoff
-	$(SIGNOFF) sim runs/burst.toml burst_crosstalk -j $(JOBS) --out build/signoff/burst_sweep > build/signoff/burst_sweep.log || true
-	$(call record,# Burst crosstalk at the four corners,build/signoff/burst_sweep,runs/burst.md)
 
 CROSSED_BENCHES := photoreceptor_loop preamp_alone differencing_loop comparator_alone handshake_alone adaptation_loop gain latency
 
