@@ -141,7 +141,7 @@ echo "r_vss_mohm_per_pitch = $&r_vss_mohm"
 * QUIET PIXEL
 * The reference is its vdiff 1 us before the light steps, over 60 us after its reset ended, when the
 * lines have settled from the row's release. The move covers the burst from the light step to the end
-* of both groups' events.
+* of both groups' events, light_move_mv the part before the first ack and service_move_mv the rest.
 let before = t_light - 1u
 meas tran reference find v(xquiet.xpixel.vdiff) at=$&before
 meas tran highest max v(xquiet.xpixel.vdiff) from=$&before to=$&t_end
@@ -149,6 +149,17 @@ meas tran lowest min v(xquiet.xpixel.vdiff) from=$&before to=$&t_end
 let rise = highest - reference
 let fall = reference - lowest
 let vdiff_move_mv = 1000 * (rise * (rise ge fall) + fall * (rise lt fall))
+let first_ack = t_serve - 0.1u
+meas tran light_highest max v(xquiet.xpixel.vdiff) from=$&before to=$&first_ack
+meas tran light_lowest min v(xquiet.xpixel.vdiff) from=$&before to=$&first_ack
+let light_rise = light_highest - reference
+let light_fall = reference - light_lowest
+let light_move_mv = 1000 * (light_rise * (light_rise ge light_fall) + light_fall * (light_rise lt light_fall))
+meas tran service_highest max v(xquiet.xpixel.vdiff) from=$&first_ack to=$&t_end
+meas tran service_lowest min v(xquiet.xpixel.vdiff) from=$&first_ack to=$&t_end
+let service_rise = service_highest - reference
+let service_fall = reference - service_lowest
+let service_move_mv = 1000 * (service_rise * (service_rise ge service_fall) + service_fall * (service_rise lt service_fall))
 let after_release = t_release + 2u
 meas tran on_low min v(xquiet.req_on_n) from=$&after_release to=$&t_end
 meas tran off_low min v(xquiet.req_off_n) from=$&after_release to=$&t_end
@@ -283,6 +294,8 @@ end
 
 echo "pending_groups = $&pending_groups"
 echo "served_groups = $&served_groups"
+echo "light_move_mv = $&light_move_mv"
+echo "service_move_mv = $&service_move_mv"
 echo "vdiff_move_mv = $&vdiff_move_mv"
 echo "requests = $&requests"
 .endc
