@@ -34,10 +34,11 @@ xchannel logi ack_logic rx_on rx_off vref von voff vddd vdd 0 channel iph={iph} 
 .save v(logi) v(half) v(setting_step) v(step_level) v(xchannel.xpixel.vdiff) v(xchannel.req_on_n) v(xchannel.req_off_n)
 
 * A request may stay pending for half a millisecond before the bench's ack, with vdiff far below von.
-* Without a step limit the solver reached that ack with a long step and stopped with 'timestep too
-* small' (sample 9 at VthetaR = 0.40 V, tt); 2 us steps see the reset through.
+* With the default truncation-error tolerance a few samples stopped with 'timestep too small' at a
+* reset edge (tt, VthetaR = 0.10 to 0.50 V), with or without a 2 us step limit; trtol = 1 sees them through.
+.options trtol=1
 .control
-tran 1u 7.0m 0 2u
+tran 1u 7.0m
 meas tran vdiff_0 find v(xchannel.xpixel.vdiff) at=0.29m
 meas tran vdiff_1 find v(xchannel.xpixel.vdiff) at=0.79m
 meas tran vdiff_2 find v(xchannel.xpixel.vdiff) at=1.29m

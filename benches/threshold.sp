@@ -21,10 +21,11 @@ xchannel logi ack_logic rx_on rx_off vref von voff vddd vdd 0 channel iph={iph} 
 .save v(logi) v(half) v(xchannel.req_on_n) v(xchannel.req_off_n)
 
 * A request may stay pending for half a millisecond before the bench's ack, with vdiff far below von.
-* Without a step limit the solver reached that ack with a long step and stopped with 'timestep too
-* small' (sample 9 at VthetaR = 0.40 V, tt); 2 us steps see the reset through.
+* With the default truncation-error tolerance a few samples stopped with 'timestep too small' at a
+* reset edge (tt, VthetaR = 0.10 to 0.50 V), with or without a 2 us step limit; trtol = 1 sees them through.
+.options trtol=1
 .control
-tran 1u 3.0m 0 2u
+tran 1u 3.0m
 meas tran x_on find v(logi) when v(xchannel.req_on_n)=v(half) fall=1 from=0.2m to=1.4m
 meas tran x_off find v(logi) when v(xchannel.req_off_n)=v(half) fall=1 from=1.6m to=3.0m
 let theta_on = x_on

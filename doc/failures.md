@@ -58,7 +58,7 @@ Each entry gives what failed, its cause and its fix. Attempts at a limit that is
 - The latency bench first ran two channels in one deck; their joint .op failed and an idle event was timed as latency (-135 us). It now runs one channel and reruns it at 10 nA with alterparam and reset, and voids a figure when a request comes before the step.
 - The noise bench .op at ss_hot fell back to a transient op that left vdiff at a rail, because the default gmin of 1e-12 S swamps the anchor's 1e-14 S. The project runs with gmin = 1e-15.
 - The whole sign-off run then failed the threshold sigma rows: samples 8 and 16 again fell back to a transient op, after two 5 fF loads were added at the receiver outputs. The .op of the pA loops had been converging by luck of the Newton path, which any change to the matrix can move. Three option sets were tried over the 30 samples and the nominal decks: abstol = 1e-15 with pivtol = 1e-18 failed 4 samples, while noopiter, pivtol = 1e-18 and vntol = 1e-7 alone each converged all of them. The project now runs with noopiter, which starts .op with gmin stepping instead of a plain Newton step, and every one of the 30 samples converges.
-- The threshold sweep on the array-ready channel (`make threshold-sweep`, 310 runs at tt and ss_hot) converged every .op without a fallback, but two samples gave no OFF threshold (sample 9 at VthetaR = 0.40 V and sample 16 at 0.50 V, tt). Each run stopped at the bench's ack at 1.4 ms with 'timestep too small' at vref, after the ON request had been pending for half a millisecond and vdiff had fallen to about 0.57 V. The threshold and agreement benches now limit the step to 2 us, and both samples then give both thresholds (0.258 and 0.257, 0.320 and 0.317), within 0.001 of runs with 0.5 us steps.
+- The threshold sweep on the array-ready channel (`make threshold-sweep`, 310 runs at tt and ss_hot) converged every .op without a fallback, but two samples gave no OFF threshold (sample 9 at VthetaR = 0.40 V and sample 16 at 0.50 V, tt). Each run stopped at the bench's ack at 1.4 ms with 'timestep too small' at vref, after the ON request had been pending for half a millisecond and vdiff had fallen to about 0.57 V. A step limit of 2 us mended those two, but the next sweep stopped four other runs the same way (samples 9, 21 and 23, one of them at the reset that ends power-up at 52 us), so the limit only moved the timepoints. The threshold and agreement benches now run with trtol = 1 instead of ngspice's 7, which tightens the truncation-error control of the step, and all six failing runs then give both thresholds, within 0.001 of the runs that had passed. A run takes about as long as with the 2 us limit.
 - The start-up transient's first point was computed from the sources' dc values, with the supply at 3.3 V, and converged only by ngspice's transient fallback. The run then began from that half-settled state as the supply stepped to 0 V, which is no power-up. The transient now starts with uic from every node at 0 V. Settling went from 3.2 to 5.1 ms to 4.8 to 6.4 ms over the four corners.
 - One adaptation cell held only four pixels. With five, the replica output of loop 2 moved by more than 2 mV, because buffer 2 pulled vadc2 up against a fixed 1.5 uA sink and each pixel's stage 2 returns about 0.29 uA into that line (0.77 uA at a tenth of the mean). The fixed sink is gone (see the array section below).
 
