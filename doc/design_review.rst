@@ -145,7 +145,7 @@ run and say whether they come from the schematic, the extracted layout or the mo
      - The rails and the shared lines are drawn as straps across the pitch: vdd and vss 3.0 um and the
        vadc lines 2.0 um of TopMetal2, the gate lines 0.3 um of Metal5. The vadc lines stay source
        lines (A-2).
-     - line_crosstalk (own rows, every corner, extracted core with the straps' resistance from their widths and the kit's sheet resistance): 22.3 to 31.6 mV (31.6 mV at ff_hot) against 82.5 mV, no request. The burst row is built but not met yet (see A-5).
+     - line_crosstalk (own rows, every corner, extracted core with the straps' resistance from their widths and the kit's sheet resistance): 22.3 to 31.6 mV (31.6 mV at ff_hot) against 82.5 mV, no request. burst_crosstalk (own rows, every corner): 40.1 to 54.6 mV, no request (see A-5).
    * - R4-3
      - The adaptation cell holds four pixels, because buffer 2 pulls against a fixed 1.5 uA sink, and
        its own current was outside the idle row.
@@ -153,7 +153,7 @@ run and say whether they come from the schematic, the extracted layout or the mo
      - A pixel-count parameter of the cell sizes both buffers. An OTA drives the gate of the vadc2
        sink, so the sink carries what the pixels return. The idle row adds the cell's current over
        4096 pixels.
-     - fanout bench (own rows, every corner): 4096 pixels at a tenth of the mean move a replica output by 0.004 to 0.025 mV against 2 mV; the cell drives 131072 to 262144 pixels at the mean. The cell draws 2.15 uA at tt, which adds 0.5 nA a pixel to the idle row (1.383 uA at tt). Loop and buffer phase margins with 35 pF of vadc line and the lumped array: 90 degrees and 83.1 to 83.9 degrees.
+     - fanout bench (own rows, every corner): 4096 pixels at a tenth of the mean move a replica output by 0.004 to 0.025 mV against 2 mV; the cell drives every count of the fan-out sweep at the mean, which stops at 16384 pixels, four times the count it is sized for (far beyond, at 262144 pixels and ss_cold, its .op had fallen back). The cell draws 2.15 uA at tt, which adds 0.5 nA a pixel to the idle row (1.383 uA at tt). Loop and buffer phase margins with 35 pF of vadc line and the lumped array: 90 degrees and 83.1 to 83.9 degrees.
    * - R4-4
      - Each event burns 40 pC (74 pC at ff_hot) in the refractory inverter, which the slow refr ramp
        drives through the whole refractory time.
@@ -207,4 +207,4 @@ run and say whether they come from the schematic, the extracted layout or the mo
        by 102 to 120 mV.
      - serious
      - vdd and vss are 3.0 um TopMetal2 straps, 0.17 ohm a pixel at the typical sheet resistance.
-     - Not met yet: the burst bench (runs/burst.toml, make burst) takes over 20 minutes a corner and its runs so far gave no figure, so it stands outside the sign-off run and in the open items.
+     - burst_crosstalk (own rows, every corner, in the sign-off run): 64 pending requests served one a 0.6 us receiver cycle through the drawn straps (0.12 to 0.22 ohm a pitch), simulated as a served pixel and a never-served twin for each polarity with their pin currents copied at the other 62 places, the served pixel's difference delayed by each place's turn. The quiet pixel's vdiff moves by 40.1 to 54.6 mV (ff_hot) against 82.5 mV, with no request (signoff sim at the four corners, extracted core). Each pending request draws 0.57 to 0.63 uA through its vss pin and moves vss at mid-span by 36 to 69 uV; the figure comes from the undecoupled bias lines (vg_pr moves by up to 4.1 mV under the light step and the acks). Serving each half of the row at once gave 147 mV at tt and is no bound. The 65-instance bench it replaces took over 20 minutes a corner and gave no figure.

@@ -71,6 +71,8 @@ ENTRIES = [
     ("Adaptation cell's own supply current", "supply.cell_ua", "uA", SCHEMATIC),
     ("Extra supply charge of one event at 2 nA", "event_charge", "pC", CORE),
     ("Refractory time in the pixel at 2 nA", "event_charge.refractory_us", "us", CORE),
+    ("Quiet pixel's vdiff, 63 neighbours stepping by -1.0 on the shared lines", "line_crosstalk", "mV", CORE),
+    ("Quiet pixel's vdiff, 64 pending requests served in turn on the rails", "burst_crosstalk", "mV", CORE),
     ("Start-up settling of vadc1 and vadc2", "startup_settle", "ms", CORE),
     ("Model ON threshold against the transistors (tt)", "model_threshold", "%", MODEL),
 ]

@@ -291,7 +291,8 @@ which both vadc buffers are sized: buffer 1's pass device as 10 um for every 16 
 pixels. With every pixel at a tenth of the mean the lines carry 2.2 to 2.3 mA (vadc1) and 3.1 to
 3.9 mA (vadc2). The cell's own supply current is 2.15 uA at tt, 0.5 nA for each of 4096 pixels,
 which the idle row includes. 4096 pixels at a tenth of the mean move a replica output by at most
-0.025 mV, and one cell drives 131072 pixels at the mean before a replica output moves by 2 mV.
+0.025 mV, and at the mean one cell drives every count of the fan-out sweep, which stops at 16384
+pixels (four times its size), with neither replica output moved by 2 mV.
 Each vadc line is taken as 35 pF (64 rows of 2.94 mm and the feeds along two edges at 0.18 fF/um),
 and with it the loops keep 90 degrees and each buffer at least 83 degrees of phase margin. Source:
 the fanout, adaptation_loop and supply benches of the fresh-clone sign-off run, the cell as a
