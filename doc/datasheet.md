@@ -181,21 +181,18 @@ twice the mismatch, but it is far from the thresholds (0.20 is 15 times its rms)
 ## Threshold against VthetaR
 
 From `make threshold-sweep` (runs/threshold_sweep.md): the threshold bench on the extracted core
-with 30 fixed mismatch seeds at each setting of VthetaR, at tt and ss_hot. Every run converged
-without ngspice's transient fallback. The sweep ran with the segmented masters and the boosted
-operating point, before the starved handshake, the array-sized adaptation cell and the straps
-were merged, and was not run again after them. At 0.33 V the sign-off run of the final circuit
-gives 0.214 (ON) and 0.210 (OFF) at tt with sigma 0.0053 and 0.0059, against 0.216, 0.208, 0.0071
-and 0.0063 in the sweep. The thresholds are natural-log contrast, each cell the mean
-and then the sigma.
+of the array-ready channel (starved handshake, array-sized adaptation cell, straps) with 30 fixed
+mismatch seeds at each setting of VthetaR, at tt and ss_hot. All 310 runs converged without
+ngspice's transient fallback and gave both thresholds. The thresholds are natural-log contrast,
+each cell the mean and then the sigma.
 
 | VthetaR (V) | ON, tt | OFF, tt | ON, ss_hot | OFF, ss_hot |
 |---|---|---|---|---|
-| 0.10 | 0.072, 0.0040 | 0.060, 0.0034 | 0.064, 0.0034 | 0.054, 0.0029 |
-| 0.20 | 0.134, 0.0052 | 0.125, 0.0045 | 0.119, 0.0043 | 0.111, 0.0037 |
-| 0.33 | 0.216, 0.0071 | 0.208, 0.0063 | 0.190, 0.0056 | 0.185, 0.0051 |
-| 0.40 | 0.260, 0.0082 | 0.253, 0.0074 | 0.229, 0.0064 | 0.224, 0.0059 |
-| 0.50 | 0.323, 0.0098 | 0.316, 0.0090 | 0.285, 0.0076 | 0.280, 0.0071 |
+| 0.10 | 0.069, 0.0030 | 0.063, 0.0036 | 0.062, 0.0026 | 0.056, 0.0031 |
+| 0.20 | 0.131, 0.0038 | 0.127, 0.0044 | 0.117, 0.0031 | 0.113, 0.0037 |
+| 0.33 | 0.212, 0.0052 | 0.210, 0.0059 | 0.188, 0.0041 | 0.186, 0.0048 |
+| 0.40 | 0.256, 0.0061 | 0.254, 0.0067 | 0.226, 0.0047 | 0.225, 0.0054 |
+| 0.50 | 0.319, 0.0074 | 0.317, 0.0079 | 0.282, 0.0057 | 0.281, 0.0064 |
 
 The threshold grows with VthetaR at about 1/(A_T·UT), and its sigma grows with it, because the
 front-end gain spread, the largest share of the error budget, scales the whole threshold.
