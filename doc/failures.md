@@ -84,6 +84,11 @@ Each entry gives what failed, its cause and its fix. Attempts at a limit that is
 - On the schematics (`make schematic`), the .op of the adaptation_loop bench with the lumped 4096-pixel load fell back to a transient op at every corner and left the replica outputs about 1 V from their references, so its corner, peaking and phase margins are void there. The extracted leaves converge at all four corners. None of these mended the schematic case (tt, one run each): gminsteps = 100, srcsteps = 100 with itl1 = 1000, gmin = 1e-18, pivtol = 1e-20 with vntol = 1e-7, a .nodeset on the new OTA output of buffer 2, and a dc sweep of the boost line from 1.2 V to 0 before .op (ngspice starts each .op afresh). Boost during .op, which mends the channel's transients, does not serve an .ac of the unboosted loops. Two further attempts followed. Boost on through a first .op, then boost off with each hold node pinned at DC through an inductor, converged on the extracted leaves but not on the schematics, because gmin stepping multiplied its shunt on the lumped array's gate pins by 4095 and dragged vb_sf and vg_pr far from their masters. The extracted runs had converged only through the matrix order that their wiring capacitors give (the same netlist without them fell back too). The bench now holds the bias lines at DC from an unloaded twin of their masters through an inductor, and moves each pinned hold node by one Newton step, from the pins' residual currents and their slopes, to where its own boost-off amplifier balances it. It voids its figures if a slope has the wrong sign, a step exceeds 20 mV, or a hold node stays more than 1 mV from balance. Every .op converges at the four corners on both netlists, with the same corners and phase margins on both (0.035 to 0.056 Hz, 83.1 to 90.1 degrees). A run takes about 3 minutes a corner instead of 47 s.
 - The supply bench's second cell, which carries the lumped array, fell back to a transient op on the schematics and read 4.76 uA. It is now boosted through .op like the channel's own cell, and converges on both netlists (1.383 uA at tt).
 - The array straps and the redrawn handshake were drawn apart and each was DRC clean alone. Assembled, the vb_refr drop's Metal3 pad sat 0.15 um from rst's stack below the handshake's pins (M3.b). vb_refr now leaves the handshake on Metal2 to the left before it climbs to its strap, and the core and a 3 x 3 array of abutted cores are DRC clean.
-- The burst bench (64 pixels with pending requests served one at a time and a quiet pixel, all instances of the extracted core) takes over 20 minutes a corner, far over the sign-off run's budget, and its first runs at tt gave no figure: no burst pixel held a request when the sequencer started, so the bench voided its figure to 1000 mV. It is kept outside the sign-off run (runs/burst.toml, `make burst`) and stands in the open items with no figure yet.
+- The burst bench (64 pixels with pending requests served one at a time and a quiet pixel, all instances of the extracted core) takes over 20 minutes a corner, far over the sign-off run's budget, and its first runs at tt gave no figure: no burst pixel held a request when the sequencer started, so the bench voided its figure to 1000 mV. It was kept outside the sign-off run and stood in the open items with no figure. It is now built as the line-crosstalk bench is, and runs at the four corners in the sign-off run in about 3 minutes a corner. The failures met on the way:
+  - Serving each half of the row at once, which was to be the bound, gave 147 mV at tt: 32 resets ending together kick the undecoupled vg_pr line by about 6 mV. The copies are now served one receiver cycle apart through delay lines.
+  - Copies that were pure delayed copies of one pixel also delayed their start-up and their light step, which should load the lines at once. Each polarity now has a never-served twin, copied at once, and each copy adds the served pixel's difference from the twin, delayed by its turn.
+  - With the delay lines, KLU's .op failed through gmin and source stepping and fell back to a transient op, while Sparse converges in its first gmin stepping, so this bench uses Sparse.
+  - A delay line sets a breakpoint wherever its input turns sharply, and the nanosecond spikes of the ack edges stopped the run with 'timestep too small'. Two 150 ns poles smooth each copied current, and vdd and vss are sensed at a gain of 0.01. The bench checks that the last copy's event charge stays within 5% of the served pixel's.
+  - With the light step 30 us after the row's release, the lines were still settling (vg_pr about 10 us), which put about 45 mV of drift into the figure. The light now steps 70 us after the release.
 - In the fan-out bench the last count, 262144 pixels (64 times the array), falls back to a transient op at ss_cold and rails the replica. Buffer 1's pass device has no headroom for that load, so the count stops at 131072 there; the fallback is outside the array that the cell is sized for. The sign-off run still printed the fallback note, so the sweep now ends at 16384 pixels, four times the 4096 that the cell is sized for, and every count's .op converges at the four corners (`signoff sim signoff/davpixel.toml fanout --corner tt,ss_cold,ss_hot,ff_hot`, extracted leaves).
 - The ramps run at ff_hot and 20 nA ended with d_cosim reporting a time reversal in the Icarus shim near 2.306 ms, so signoff voids it, although the run completes and prints 5 ON and 6 OFF events with none wrong. At that moment the down ramp has just ended and vdiff creeps up to 1.8308 V, on voff (1.83 V), so the OFF comparator fires on a marginal crossing and ngspice rejects steps after aer_rx has already run to their end. The previous handshake never left vdiff there. Attempts, each on that run alone: bridges into aer_rx delayed by 100 ns instead of 50 ns; ack's bridge edges of 20 ns instead of 5 ns; a hysteresis of 0.4 to 0.6 vddd on the input bridges; a step limit of 0.1 us instead of 0.2 us. Each still reversed time at 1.97 to 2.31 ms. None of these mended it, because the cause is on aer_rx's output side, which the input delays do not touch. aer_rx raised ack on a clock edge inside an analog step of several ns; d_cosim cut the step back to 0.33 ns after the edge, and the retried first-order step, shortened again by the truncation-error check, ended 0.61 ns before the edge that Icarus had already run. While a request or ack is up, each clock edge now sets a breakpoint 0.1 ns after it, inside d_cosim's 1 ns output delay. The step count rose by 1.2%, and the 12 runs at the four corners and three photocurrents finish without a message (4 to 5 ON and 4 to 6 OFF events, none wrong). A 250 ns output delay of d_cosim also mended it but moved every ack by a quarter of a receiver cycle, and a breakpoint at every clock edge doubled the timepoints, so neither was taken.
