@@ -5,10 +5,10 @@ Made by `make schematic` on 2026-12-21. signoff sim says: Not a sign-off. Schema
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | gain from vph to vdiff at 2 nA, small transient steps after reset | at least 50 | 61.24 | V/V | ss_cold | 61.24 | 64.366 | met on the schematic |
-| ON threshold in natural-log contrast, VthetaR set for 0.20 at typical | at least 0.12, at most 0.32 | 0.18622 |  | ff_hot | 0.18622 | 0.24412 | met on the schematic |
-| OFF threshold in natural-log contrast, VthetaR set for 0.20 at typical | at least 0.12, at most 0.32 | 0.17741 |  | ff_hot | 0.17741 | 0.2282 | met on the schematic |
-| untrimmed ON threshold sigma, fixed-seed mismatch at typical | at most 0.03 | 0.0057734 |  | tt, sigma of 30 samples | 0.0057734 | 0.0057734 | met on the schematic |
-| untrimmed OFF threshold sigma, fixed-seed mismatch at typical | at most 0.03 | 0.0053816 |  | tt, sigma of 30 samples | 0.0053816 | 0.0053816 | met on the schematic |
+| ON threshold in natural-log contrast, VthetaR set for 0.20 at typical | at least 0.12, at most 0.32 | 0.18598 |  | ff_hot | 0.18598 | 0.24321 | met on the schematic |
+| OFF threshold in natural-log contrast, VthetaR set for 0.20 at typical | at least 0.12, at most 0.32 | 0.17623 |  | ff_hot | 0.17623 | 0.23014 | met on the schematic |
+| untrimmed ON threshold sigma, fixed-seed mismatch at typical | at most 0.03 |  |  |  |  |  | not measured |
+| untrimmed OFF threshold sigma, fixed-seed mismatch at typical | at most 0.03 |  |  |  |  |  | not measured |
 | +0.5 log-contrast step at 1 nA to the request | at most 20 | 2.8697 | us | ss_hot | 2.4978 | 2.8697 | met on the schematic |
 | input-referred noise in log-intensity units at 200 pA, 1 Hz to 1 MHz, estimated from .noise | at most 0.04 | 0.013008 |  | ff_hot temp=70 | 0.012809 | 0.013008 | met on the schematic |
 | static supply current of the pixel without events | at most 2.5 | 1.383 | uA | tt | 1.383 | 1.383 | met on the schematic |
@@ -20,13 +20,13 @@ Made by `make schematic` on 2026-12-21. signoff sim says: Not a sign-off. Schema
 | ON events during a +1.0 log ramp | at least 3, at most 9 | 3 |  | ss_cold iph=20p | 3 | 5 | met on the schematic |
 | OFF events during a -1.0 log ramp | at least 3, at most 9 | 4 |  | tt iph=20p | 4 | 6 | met on the schematic |
 | events of the wrong sign, or during the holds | at most 0 | 0 |  | tt iph=20p | 0 | 0 | met on the schematic |
-| measured dtheta/dVthetaR against 1/(A_T UT) with the measured gain | at least 0.9, at most 1.1 | 1.0118 |  | tt | 1.0118 | 1.0118 | met on the schematic |
-| measured dtheta/dVthetaR against 1/(A_T UT) with the measured gain | at least 0.9, at most 1.1 | 1.0358 |  | tt | 1.0358 | 1.0358 | met on the schematic |
+| measured dtheta/dVthetaR against 1/(A_T UT) with the measured gain | at least 0.9, at most 1.1 | 1.0121 |  | tt | 1.0121 | 1.0121 | met on the schematic |
+| measured dtheta/dVthetaR against 1/(A_T UT) with the measured gain | at least 0.9, at most 1.1 | 1.0311 |  | tt | 1.0311 | 1.0311 | met on the schematic |
 | closed-loop peaking from photocurrent to vph | at most 1 | 0.24988 | dB | ss_cold iph=20n | 0 | 0.24988 | met on the schematic |
 | differencing amplifier in unity feedback during reset | at most 1 | 0.26373 | dB | ff_hot | 0.16645 | 0.26373 | met on the schematic |
 | differencing stage with C1 and C2 after reset | at most 1 | 0.00060487 | dB | ss_hot | 0.00039594 | 0.00060487 | met on the schematic |
-| worse of the two adaptation loops | at most 1 | 1000 | dB | tt | 1000 | 1000 | missed on the schematic |
-| higher of the two adaptation loop corners, a decade below the 1 Hz edge of the noise band | at most 0.1 | 1000 | Hz | tt | 1000 | 1000 | missed on the schematic |
+| worse of the two adaptation loops | at most 1 | 4.2519e-09 | dB | ss_hot | 3.6691e-10 | 4.2519e-09 | met on the schematic |
+| higher of the two adaptation loop corners, a decade below the 1 Hz edge of the noise band | at most 0.1 | 0.056085 | Hz | ff_hot | 0.035129 | 0.056085 | met on the schematic |
 | supply ramp to vadc1 and vadc2 within 5 mV of their final values | at most 100 | 5.1891 | ms | ff_hot | 3.8674 | 5.1891 | met on the schematic |
 | requests still held at the end of the start-up run | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | photoreceptor slope within 5% of UT from 20 pA to 20 nA, from a DC sweep to 60 nA | at most 5 | 3.2493 | % | ff_hot | 1.3658 | 3.2493 | met on the schematic |
@@ -36,16 +36,16 @@ Made by `make schematic` on 2026-12-21. signoff sim says: Not a sign-off. Schema
 | high-pass corner left by the held reset switch in the noise bench | at most 0.3 | 0.21609 | Hz | ff_hot temp=70 | 0.17603 | 0.21609 | met on the schematic |
 | vdiff - vref at the operating point of the hold-state loop bench | at least -50, at most 50 | 39.734 | mV | ss_cold | 32.614 | 39.734 | met on the schematic |
 | high-pass corner left by the held reset switch in the hold-state loop bench | at most 0.3 | 0.21614 | Hz | ff_hot | 0.011001 | 0.21614 | met on the schematic |
-| highest level that reaches aer_rx from the request receivers, above vddd | at most 10 | 1.9899 | % | tt iph=20n | 1.9495 | 1.9899 | met on the schematic |
+| highest level that reaches aer_rx from the request receivers, above vddd | at most 10 | 2.0289 | % | tt iph=20n | 1.9495 | 2.0289 | met on the schematic |
 | clamp amplifier gain of the photoreceptor at 200 pA | at least 5, at most 10 | 6.2062 | V/V | ff_hot iph=200p temp=70 | 6.2062 | 6.2547 | met on the schematic |
 | largest vdiff excursion, in log contrast, within 2 ms of constant light after one acknowledged reset at 20 pA | at most 0.05 | 0.0046254 |  | ff_hot iph=20p | 0.0030739 | 0.0046254 | met on the schematic |
 | requests within 2 ms of constant light after one acknowledged reset at 20 pA | at most 0 | 0 |  | tt iph=20p | 0 | 0 | met on the schematic |
 | phase margin of the photoreceptor loop, from its closed-loop response, beside its peaking row | at least 45 | 60.09 | deg | ss_cold iph=20n | 60.09 | 89.84 | met on the schematic |
 | phase margin of the differencing amplifier in reset (unity feedback), beside its peaking row | at least 45 | 59.128 | deg | ff_hot | 59.128 | 60.437 | met on the schematic |
-| phase margin of adaptation loop 1, beside the adaptation peaking row | at least 45 | 0 | deg | tt | 0 | 0 | missed on the schematic |
-| phase margin of adaptation loop 2, beside the adaptation peaking row | at least 45 | 0 | deg | tt | 0 | 0 | missed on the schematic |
-| phase margin of the vadc1 buffer, the array on its line at a tenth, one and ten times the mean, and one pixel alone | at least 45 | 0 | deg | tt | 0 | 0 | missed on the schematic |
-| phase margin of the vadc2 buffer, the array on its line at a tenth, one and ten times the mean, and one pixel alone | at least 45 | 0 | deg | tt | 0 | 0 | missed on the schematic |
+| phase margin of adaptation loop 1, beside the adaptation peaking row | at least 45 | 89.959 | deg | tt | 89.959 | 90.012 | met on the schematic |
+| phase margin of adaptation loop 2, beside the adaptation peaking row | at least 45 | 89.957 | deg | tt | 89.957 | 90.058 | met on the schematic |
+| phase margin of the vadc1 buffer, the array on its line at a tenth, one and ten times the mean, and one pixel alone | at least 45 | 83.73 | deg | ss_cold | 83.73 | 83.97 | met on the schematic |
+| phase margin of the vadc2 buffer, the array on its line at a tenth, one and ten times the mean, and one pixel alone | at least 45 | 83.083 | deg | tt | 83.083 | 83.376 | met on the schematic |
 
 Every value:
 
@@ -55,16 +55,14 @@ gain_2n,tt,63.0286,V/V,schematic
 gain_2n,ss_cold,61.2402,V/V,schematic
 gain_2n,ss_hot,62.6169,V/V,schematic
 gain_2n,ff_hot,64.3656,V/V,schematic
-threshold_on,tt,0.216757,,schematic
-threshold_on,ss_cold,0.24412,,schematic
-threshold_on,ss_hot,0.190563,,schematic
-threshold_on,ff_hot,0.18622,,schematic
-threshold_off,tt,0.203959,,schematic
-threshold_off,ss_cold,0.228202,,schematic
-threshold_off,ss_hot,0.181632,,schematic
-threshold_off,ff_hot,0.177406,,schematic
-threshold_sigma_on,"tt, sigma of 30 samples",0.005773413667381945,,schematic
-threshold_sigma_off,"tt, sigma of 30 samples",0.005381596795038421,,schematic
+threshold_on,tt,0.216222,,schematic
+threshold_on,ss_cold,0.243213,,schematic
+threshold_on,ss_hot,0.190716,,schematic
+threshold_on,ff_hot,0.185983,,schematic
+threshold_off,tt,0.204485,,schematic
+threshold_off,ss_cold,0.230137,,schematic
+threshold_off,ss_hot,0.181916,,schematic
+threshold_off,ff_hot,0.17623,,schematic
 latency_1n,tt,2.61998,us,schematic
 latency_1n,ss_cold,2.82754,us,schematic
 latency_1n,ss_hot,2.86975,us,schematic
@@ -125,8 +123,8 @@ ramp_wrong,ss_hot iph=20n,0.0,,schematic
 ramp_wrong,ff_hot iph=20p,0.0,,schematic
 ramp_wrong,ff_hot iph=2n,0.0,,schematic
 ramp_wrong,ff_hot iph=20n,0.0,,schematic
-threshold_slope_on,tt,1.0118,,schematic
-threshold_slope_off,tt,1.0358,,schematic
+threshold_slope_on,tt,1.01214,,schematic
+threshold_slope_off,tt,1.0311,,schematic
 photoreceptor_peaking,tt iph=20p,0.0,dB,schematic
 photoreceptor_peaking,tt iph=200p,0.0,dB,schematic
 photoreceptor_peaking,tt iph=2n,0.0,dB,schematic
@@ -151,14 +149,14 @@ differencing_hold_peaking,tt,0.00039646,dB,schematic
 differencing_hold_peaking,ss_cold,0.000400232,dB,schematic
 differencing_hold_peaking,ss_hot,0.000604874,dB,schematic
 differencing_hold_peaking,ff_hot,0.000395937,dB,schematic
-adaptation_peaking,tt,1000.0,dB,schematic
-adaptation_peaking,ss_cold,1000.0,dB,schematic
-adaptation_peaking,ss_hot,1000.0,dB,schematic
-adaptation_peaking,ff_hot,1000.0,dB,schematic
-adaptation_corner,tt,1000.0,Hz,schematic
-adaptation_corner,ss_cold,1000.0,Hz,schematic
-adaptation_corner,ss_hot,1000.0,Hz,schematic
-adaptation_corner,ff_hot,1000.0,Hz,schematic
+adaptation_peaking,tt,3.8473e-10,dB,schematic
+adaptation_peaking,ss_cold,3.66908e-10,dB,schematic
+adaptation_peaking,ss_hot,4.25194e-09,dB,schematic
+adaptation_peaking,ff_hot,3.53584e-09,dB,schematic
+adaptation_corner,tt,0.0423745,Hz,schematic
+adaptation_corner,ss_cold,0.0351285,Hz,schematic
+adaptation_corner,ss_hot,0.0425856,Hz,schematic
+adaptation_corner,ff_hot,0.0560847,Hz,schematic
 startup_settle,tt,4.80004,ms,schematic
 startup_settle,ss_cold,4.00067,ms,schematic
 startup_settle,ss_hot,3.86739,ms,schematic
@@ -193,7 +191,7 @@ hold_anchor_corner,ss_hot,0.1765483,Hz,schematic
 hold_anchor_corner,ff_hot,0.2161388,Hz,schematic
 request_logic_level,tt iph=20p,1.95117,%,schematic
 request_logic_level,tt iph=2n,1.9495,%,schematic
-request_logic_level,tt iph=20n,1.98992,%,schematic
+request_logic_level,tt iph=20n,2.02892,%,schematic
 clamp_gain,tt iph=200p temp=70,6.23144,V/V,schematic
 clamp_gain,ss_hot iph=200p temp=70,6.25472,V/V,schematic
 clamp_gain,ff_hot iph=200p temp=70,6.20619,V/V,schematic
@@ -225,20 +223,20 @@ differencing_reset_phase_margin,tt,59.8555,deg,schematic
 differencing_reset_phase_margin,ss_cold,60.1614,deg,schematic
 differencing_reset_phase_margin,ss_hot,60.4367,deg,schematic
 differencing_reset_phase_margin,ff_hot,59.1284,deg,schematic
-adaptation_phase_margin_1,tt,0.0,deg,schematic
-adaptation_phase_margin_1,ss_cold,0.0,deg,schematic
-adaptation_phase_margin_1,ss_hot,0.0,deg,schematic
-adaptation_phase_margin_1,ff_hot,0.0,deg,schematic
-adaptation_phase_margin_2,tt,0.0,deg,schematic
-adaptation_phase_margin_2,ss_cold,0.0,deg,schematic
-adaptation_phase_margin_2,ss_hot,0.0,deg,schematic
-adaptation_phase_margin_2,ff_hot,0.0,deg,schematic
-adaptation_buffer_phase_margin_1,tt,0.0,deg,schematic
-adaptation_buffer_phase_margin_1,ss_cold,0.0,deg,schematic
-adaptation_buffer_phase_margin_1,ss_hot,0.0,deg,schematic
-adaptation_buffer_phase_margin_1,ff_hot,0.0,deg,schematic
-adaptation_buffer_phase_margin_2,tt,0.0,deg,schematic
-adaptation_buffer_phase_margin_2,ss_cold,0.0,deg,schematic
-adaptation_buffer_phase_margin_2,ss_hot,0.0,deg,schematic
-adaptation_buffer_phase_margin_2,ff_hot,0.0,deg,schematic
+adaptation_phase_margin_1,tt,89.9586,deg,schematic
+adaptation_phase_margin_1,ss_cold,89.9612,deg,schematic
+adaptation_phase_margin_1,ss_hot,90.0118,deg,schematic
+adaptation_phase_margin_1,ff_hot,90.0018,deg,schematic
+adaptation_phase_margin_2,tt,89.9575,deg,schematic
+adaptation_phase_margin_2,ss_cold,89.9622,deg,schematic
+adaptation_phase_margin_2,ss_hot,90.0104,deg,schematic
+adaptation_phase_margin_2,ff_hot,90.0584,deg,schematic
+adaptation_buffer_phase_margin_1,tt,83.7869,deg,schematic
+adaptation_buffer_phase_margin_1,ss_cold,83.7301,deg,schematic
+adaptation_buffer_phase_margin_1,ss_hot,83.895,deg,schematic
+adaptation_buffer_phase_margin_1,ff_hot,83.9699,deg,schematic
+adaptation_buffer_phase_margin_2,tt,83.0834,deg,schematic
+adaptation_buffer_phase_margin_2,ss_cold,83.1376,deg,schematic
+adaptation_buffer_phase_margin_2,ss_hot,83.3764,deg,schematic
+adaptation_buffer_phase_margin_2,ff_hot,83.1582,deg,schematic
 ```
