@@ -91,6 +91,11 @@ set buffer_peaking_worst = 0
 set void = 0
 let index = 0
 repeat 4
+  * Once a load has voided the figures the rest are not run. In a broken circuit a later .op can fail
+  * outright, and that ngspice error would void the run instead of the failing figures.
+  if $void eq 1
+    break
+  end
   let count = load_copies[index]
   let ratio_now = load_ratios[index]
   let line_now = load_lines[index]

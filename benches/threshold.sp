@@ -21,9 +21,10 @@ xchannel logi ack_logic rx_on rx_off vref von voff vddd vdd 0 channel iph={iph} 
 .save v(logi) v(half) v(xchannel.req_on_n) v(xchannel.req_off_n)
 
 * A request may stay pending for half a millisecond before the bench's ack, with vdiff far below von.
-* With the default truncation-error tolerance a few samples stopped with 'timestep too small' at a
-* reset edge (tt, VthetaR = 0.10 to 0.50 V), with or without a 2 us step limit; trtol = 1 sees them through.
-.options trtol=1
+* ngspice's default charge tolerance of 10 fC is as large as the charge on a capacitor unit, so the
+* truncation-error control did not see the pixel's nodes, and a few samples stopped with 'timestep too
+* small' at a reset edge. 0.1 fC sees them through.
+.options chgtol=1e-16
 .control
 tran 1u 3.0m
 meas tran x_on find v(logi) when v(xchannel.req_on_n)=v(half) fall=1 from=0.2m to=1.4m
