@@ -47,14 +47,14 @@ channel's fresh-clone run, before the array work. `signoff/pending` lists what i
 | idle_current at 20 nA and 3.3 V, with the adaptation cell's share | at most 2.5 uA | 1.383 uA | | 1.383 uA | 1.43 uA |
 | noise_200p_stretch | at most 0.025 rms (stretch) | 0.0127 | 0.0128 (ff_hot) | | 0.0135 |
 | latency_10n_stretch | at most 5 us (stretch) | 2.39 us | 2.64 us (ss_cold) | 2.43 us (ss_cold) | 2.31 us |
-| ramp_on, ramp_off at 20 pA, 2 nA and 20 nA | 3 to 9 events | 4 to 5 | 4 to 5 over the eleven runs judged; ff_hot at 20 nA printed 5 and 6 but is voided by a d_cosim time reversal (signoff/pending) | 3 to 4 | 4 to 6 |
-| ramp_wrong | none | 0 | 0 over the eleven runs judged | 0 | 0 |
+| ramp_on, ramp_off at 20 pA, 2 nA and 20 nA | 3 to 9 events | 4 to 5 | 4 to 5 (ON), 4 to 6 (OFF, ff_hot at 20 nA) over all twelve runs | 3 to 6 | 4 to 6 |
+| ramp_wrong | none | 0 | 0 | 0 | 0 |
 | threshold_slope_on, threshold_slope_off | 0.9 to 1.1 | 1.012, 1.019 | | 1.012, 1.036 (tt) | 1.014, 1.034 |
 | photoreceptor_peaking at 20 pA to 20 nA | at most 1 dB | 0 to 0.21 dB | 0.33 dB (ss_cold, 20 nA) | 0.25 dB (ss_cold, 20 nA) | 0.38 dB |
 | differencing_reset_peaking | at most 1 dB | 0.61 dB | 0.73 dB (ff_hot) | 0.26 dB (ff_hot) | 0.73 dB |
 | differencing_hold_peaking | at most 1 dB | 0.0005 dB | 0.0008 dB (ss_hot) | 0.0006 dB (ss_hot) | 0.0008 dB |
-| adaptation_corner, with the 4096-pixel load and 35 pF lines | at most 0.1 Hz | 0.042 Hz | 0.056 Hz (ff_hot) | void (fallback op, see below) | 0.057 Hz |
-| adaptation_peaking | at most 1 dB | 0 dB | 0 dB | void | 0 dB |
+| adaptation_corner, with the 4096-pixel load and 35 pF lines | at most 0.1 Hz | 0.042 Hz | 0.056 Hz (ff_hot) | 0.056 Hz (ff_hot) | 0.057 Hz |
+| adaptation_peaking | at most 1 dB | 0 dB | 0 dB | 0 dB | 0 dB |
 | startup_settle, with the 4095 other pixels lumped on the lines | at most 100 ms | 4.8 ms | 5.2 ms (ff_hot) | 5.2 ms (ff_hot) | 6.4 ms |
 | startup_stuck | none | 0 | 0 | 0 | 0 |
 | model_threshold, model ON threshold against the transistors at tt | at most 10% | 4.9% | | | 2.4% |
@@ -95,15 +95,16 @@ Rows of the project's own, from the design review:
 | hold_anchor_offset_cold, hold_anchor_corner_cold, at ss and sf, 3.6 V, 0 C (signoff/crossed.toml) | within 50 mV, at most 0.3 Hz | | 38.1 mV, 0.012 Hz | |
 | photoreceptor_phase_margin at 20 pA to 20 nA | at least 45 deg | 72.7 deg (20 nA) | 59.2 deg (ss_cold, 20 nA) | 60.1 deg (ss_cold, 20 nA) |
 | differencing_reset_phase_margin | at least 45 deg | 56.0 deg | 55.0 deg (ff_hot) | 59.1 deg (ff_hot) |
-| adaptation_phase_margin_1, adaptation_phase_margin_2, 4096-pixel load and 35 pF lines (schematic cell) | at least 45 deg | 90.0, 90.0 deg | 90.0, 90.0 deg | void |
-| adaptation_buffer_phase_margin_1, _2, each vadc buffer with the array at 0.1, 1 and 10 times the mean and with one pixel | at least 45 deg | 83.8, 83.1 deg | 83.7 (ss_cold), 83.1 deg (tt) | void |
-| adaptation_fanout, pixels at the mean on one cell sized for 4096 (schematic cell, extracted leaves) | at least 4 | 131072 | 131072 | |
+| adaptation_phase_margin_1, adaptation_phase_margin_2, 4096-pixel load and 35 pF lines (schematic cell) | at least 45 deg | 90.0, 90.0 deg | 90.0, 90.0 deg | 90.0, 90.0 deg |
+| adaptation_buffer_phase_margin_1, _2, each vadc buffer with the array at 0.1, 1 and 10 times the mean and with one pixel | at least 45 deg | 83.8, 83.1 deg | 83.7 (ss_cold), 83.1 deg (tt) | 83.7 (ss_cold), 83.1 deg (tt) |
+| adaptation_fanout, pixels at the mean on one cell sized for 4096 (schematic cell, extracted leaves), swept up to 16384 | at least 4 | 16384 | 16384 (every count of the sweep) | |
 | adaptation_array, replica move with 4096 pixels at a tenth of the mean | at most 2 mV | 0.0074 mV | 0.025 mV (ff_hot) | |
 | event_charge, one acknowledged event at 2 nA, within 50 us of ack | at most 2 pC | 0.32 pC | 0.41 pC (ff_hot) | |
 | line_crosstalk, quiet pixel's vdiff while 63 neighbours step by -1.0 | at most 82.5 mV (VthetaR/4) | 26.1 mV | 31.6 mV (ff_hot) | |
 | line_crosstalk_requests | none | 0 | 0 | |
 | line_lumping, lumped neighbours against 63 pixel instances | at most 2% | 0.25% | 0.35% (ss_cold) | |
-| burst_crosstalk (runs/burst.toml, outside the sign-off run) | at most 82.5 mV, no request | not met yet, see signoff/pending | | |
+| burst_crosstalk, quiet pixel's vdiff while 64 pending requests are served one a receiver cycle | at most 82.5 mV (VthetaR/4) | 45.8 mV | 54.6 mV (ff_hot) | |
+| burst_crosstalk_requests | none | 0 | 0 | |
 
 The threshold sigma runs on the extracted core, which is no easier than the schematics that the
 specification names. `make threshold-cold` gives 0.0074 (ON) and 0.0067 (OFF) over the same 30
@@ -131,9 +132,8 @@ Schematic against extracted, each at its worst corner. The losses over 2% and th
 
 The gain loses 0.5% (61.2 against 60.9 V/V at ss_cold): the 0.49 fF from vdiff to the floating node
 adds to C2 and the 3.0 fF from vo adds to C1, which nearly cancel. The noise, anchors and reset
-kick come out slightly better on the extracted netlists. On the schematics the adaptation loop
-bench's .op falls back with the 4096-pixel load (see signoff/pending), so its rows have no
-schematic figure to compare.
+kick come out slightly better on the extracted netlists. The adaptation loops give the same
+corners and phase margins on both netlists, within 0.001 degrees.
 
 ### Intra-scene range
 
