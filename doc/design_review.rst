@@ -179,7 +179,7 @@ run and say whether they come from the schematic, the extracted layout or the mo
      - serious
      - The channel benches hold the adaptation cell's boost on through .op and the first 20 us,
        while ack holds the pixel in reset, so .op converges at 10^4 times the loops' current.
-     - make threshold-sweep (runs/threshold_sweep.md, extracted core): VthetaR 0.10 to 0.50 V, 30 seeds at tt and ss_hot, no fallback in any of the 310 runs on the array-ready channel, and every run gave both thresholds once the threshold bench ran with trtol = 1 (before, a few runs stopped with 'timestep too small' at a reset edge; see design failures). The .ac bench of the adaptation loops, which needs the boost-off loops, reaches its .op from a boosted one with the hold nodes pinned at DC and moved by one Newton step to their amplifiers' balance; it converges at the four corners on the schematics and on the extracted leaves.
+     - make threshold-sweep (runs/threshold_sweep.md, extracted core): VthetaR 0.10 to 0.50 V, 30 seeds at tt and ss_hot, no fallback in any of the 310 runs on the array-ready channel, and every run gave both thresholds once the threshold bench ran with a charge tolerance of 0.1 fC instead of ngspice's 10 fC (before, a few runs stopped with 'timestep too small' at a reset edge; see design failures). The .ac bench of the adaptation loops, which needs the boost-off loops, reaches its .op from a boosted one with the hold nodes pinned at DC and moved by one Newton step to their amplifiers' balance; it converges at the four corners on the schematics and on the extracted leaves.
    * - A-1
      - A starved refractory inverter moves the crowbar to the rst_n inverter (46.6 pC at ff_hot).
      - serious

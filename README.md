@@ -40,8 +40,8 @@ channel's fresh-clone run, before the array work. `signoff/pending` lists what i
 | gain_2n, vph to vdiff at 2 nA | at least 50 V/V | 62.7 | 60.9 (ss_cold) | 61.2 (ss_cold) | 62.4 |
 | threshold_on | 0.12 to 0.32 | 0.214 | 0.184 (ff_hot), 0.241 (ss_cold) | 0.186 (ff_hot) | 0.180, 0.235 |
 | threshold_off | 0.12 to 0.32 | 0.210 | 0.182 (ff_hot), 0.236 (ss_cold) | 0.177 (ff_hot) | 0.176, 0.229 |
-| threshold_sigma_on, 30 seeds at tt | at most 0.03 | 0.0053 | | 0.0058 | 0.0068 |
-| threshold_sigma_off, 30 seeds at tt | at most 0.03 | 0.0059 | | 0.0054 | 0.0062 |
+| threshold_sigma_on, 30 seeds at tt | at most 0.03 | 0.0053 | | not measured (see below) | 0.0068 |
+| threshold_sigma_off, 30 seeds at tt | at most 0.03 | 0.0059 | | not measured (see below) | 0.0062 |
 | latency_1n, +0.5 step at 1 nA | at most 20 us | 2.84 us | 3.11 us (ss_hot) | 2.87 us (ss_hot) | 2.77 us |
 | noise_200p at 200 pA and 70 C, an estimate from .noise on the chained extracted leaves | at most 0.04 rms | 0.0127 | 0.0128 (ff_hot) | 0.0130 (ff_hot) | 0.0135 |
 | idle_current at 20 nA and 3.3 V, with the adaptation cell's share | at most 2.5 uA | 1.383 uA | | 1.383 uA | 1.43 uA |
@@ -107,7 +107,11 @@ Rows of the project's own, from the design review:
 | burst_crosstalk_requests | none | 0 | 0 | |
 
 The threshold sigma runs on the extracted core, which is no easier than the schematics that the
-specification names. `make threshold-cold` gives 0.0074 (ON) and 0.0067 (OFF) over the same 30
+specification names. In the last `make schematic` sample 9 of the threshold run stopped with
+'timestep too small' at a reset edge, so the schematic sigma was not measured there. That run
+came before the threshold bench's charge tolerance was tightened to 0.1 fC (see doc/failures.md),
+which mends that sample, and it was not made again. The earlier schematic run gave 0.0058 (ON) and
+0.0054 (OFF). `make threshold-cold` gives 0.0074 (ON) and 0.0067 (OFF) over the same 30
 seeds at ss_cold (runs/threshold_cold.md). `make crossed` runs each block's shortest bench at eight
 crossings of process, supply, temperature and passives (runs/crossed.md), on the extracted leaves and
 core. Nothing fails there. The closest is the differencing stage's reset peaking, 0.89 dB at ss_cold
@@ -125,7 +129,7 @@ Schematic against extracted, each at its worst corner. The losses over 2% and th
 | photoreceptor_peaking | 0.25 dB (ss_cold, 20 nA) | 0.33 dB | +0.08 dB | wiring on vph adds to C_o, and the loop's Q grows with the square root of C_o |
 | latency_1n | 2.87 us (ss_hot) | 3.11 us | +8% | wiring in each comparator and in the handshake slows the comparator's output stage and the request pull-down |
 | latency_10n_stretch | 2.43 us (ss_cold) | 2.64 us | +9% | as latency_1n |
-| threshold_sigma_off | 0.0054 | 0.0059 | +9% | the extracted netlist numbers its devices afresh, so the same 30 seeds give every device other draws (ON goes the other way, 0.0058 to 0.0053) |
+| threshold_sigma_off | 0.0054 (the earlier schematic run) | 0.0059 | +9% | the extracted netlist numbers its devices afresh, so the same 30 seeds give every device other draws (ON goes the other way, 0.0058 to 0.0053) |
 | threshold_off | 0.177 (ff_hot) | 0.182 (ff_hot) | +3% | coupling onto the floating node from vdiff and vo |
 | differencing_hold_peaking | 0.0006 dB | 0.0008 dB | +26% | as the reset peaking, at a negligible level |
 | request_logic_level | 2.0% | 2.9% | +0.9 point | not isolated: the receivers are the same schematics in both runs, so the change comes with the request line's edge from the drawn handshake |
