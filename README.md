@@ -38,8 +38,8 @@ channel's fresh-clone run, before the array work. `signoff/pending` lists what i
 | row | limit | tt, extracted | worst, extracted | worst, schematic | worst before |
 |---|---|---|---|---|---|
 | gain_2n, vph to vdiff at 2 nA | at least 50 V/V | 62.7 | 60.9 (ss_cold) | 61.2 (ss_cold) | 62.4 |
-| threshold_on | 0.12 to 0.32 | 0.214 | 0.184 (ff_hot), 0.241 (ss_cold) | 0.186 (ff_hot) | 0.180, 0.235 |
-| threshold_off | 0.12 to 0.32 | 0.210 | 0.182 (ff_hot), 0.236 (ss_cold) | 0.177 (ff_hot) | 0.176, 0.229 |
+| threshold_on | 0.12 to 0.32 | 0.214 | 0.185 (ff_hot), 0.241 (ss_cold) | 0.186 (ff_hot) | 0.180, 0.235 |
+| threshold_off | 0.12 to 0.32 | 0.211 | 0.181 (ff_hot), 0.235 (ss_cold) | 0.176 (ff_hot) | 0.176, 0.229 |
 | threshold_sigma_on, 30 seeds at tt | at most 0.03 | 0.0053 | | not measured (see below) | 0.0068 |
 | threshold_sigma_off, 30 seeds at tt | at most 0.03 | 0.0059 | | not measured (see below) | 0.0062 |
 | latency_1n, +0.5 step at 1 nA | at most 20 us | 2.84 us | 3.11 us (ss_hot) | 2.87 us (ss_hot) | 2.77 us |
@@ -49,7 +49,7 @@ channel's fresh-clone run, before the array work. `signoff/pending` lists what i
 | latency_10n_stretch | at most 5 us (stretch) | 2.39 us | 2.64 us (ss_cold) | 2.43 us (ss_cold) | 2.31 us |
 | ramp_on, ramp_off at 20 pA, 2 nA and 20 nA | 3 to 9 events | 4 to 5 | 4 to 5 (ON), 4 to 6 (OFF, ff_hot at 20 nA) over all twelve runs | 3 to 6 | 4 to 6 |
 | ramp_wrong | none | 0 | 0 | 0 | 0 |
-| threshold_slope_on, threshold_slope_off | 0.9 to 1.1 | 1.012, 1.019 | | 1.012, 1.036 (tt) | 1.014, 1.034 |
+| threshold_slope_on, threshold_slope_off | 0.9 to 1.1 | 1.012, 1.032 | | 1.012, 1.036 (tt) | 1.014, 1.034 |
 | photoreceptor_peaking at 20 pA to 20 nA | at most 1 dB | 0 to 0.21 dB | 0.33 dB (ss_cold, 20 nA) | 0.25 dB (ss_cold, 20 nA) | 0.38 dB |
 | differencing_reset_peaking | at most 1 dB | 0.61 dB | 0.73 dB (ff_hot) | 0.26 dB (ff_hot) | 0.73 dB |
 | differencing_hold_peaking | at most 1 dB | 0.0005 dB | 0.0008 dB (ss_hot) | 0.0006 dB (ss_hot) | 0.0008 dB |
@@ -69,7 +69,7 @@ Margins to the specification's limits at the worst corner, before and after the 
 | row | limit | margin before | margin after |
 |---|---|---|---|
 | gain_2n | at least 50 V/V | 12.4 V/V (ss_cold) | 10.9 V/V (ss_cold) |
-| threshold_on, threshold_off | 0.12 to 0.32 | 0.056 below (OFF, ff_hot), 0.085 above (ON, ss_cold) | 0.062 below (OFF, ff_hot), 0.079 above (ON, ss_cold) |
+| threshold_on, threshold_off | 0.12 to 0.32 | 0.056 below (OFF, ff_hot), 0.085 above (ON, ss_cold) | 0.061 below (OFF, ff_hot), 0.079 above (ON, ss_cold) |
 | latency_1n | at most 20 us | 17.2 us (ss_hot) | 16.9 us (ss_hot) |
 | noise_200p | at most 0.04 rms | 0.0265 (ff_hot) | 0.0272 (ff_hot) |
 | idle_current | at most 2.5 uA | 1.07 uA, without the adaptation cell's share | 1.12 uA, with the cell's 0.5 nA share |
@@ -130,7 +130,7 @@ Schematic against extracted, each at its worst corner. The losses over 2% and th
 | latency_1n | 2.87 us (ss_hot) | 3.11 us | +8% | wiring in each comparator and in the handshake slows the comparator's output stage and the request pull-down |
 | latency_10n_stretch | 2.43 us (ss_cold) | 2.64 us | +9% | as latency_1n |
 | threshold_sigma_off | 0.0054 (the earlier schematic run) | 0.0059 | +9% | the extracted netlist numbers its devices afresh, so the same 30 seeds give every device other draws (ON goes the other way, 0.0058 to 0.0053) |
-| threshold_off | 0.177 (ff_hot) | 0.182 (ff_hot) | +3% | coupling onto the floating node from vdiff and vo |
+| threshold_off | 0.176 (ff_hot) | 0.181 (ff_hot) | +3% | coupling onto the floating node from vdiff and vo |
 | differencing_hold_peaking | 0.0006 dB | 0.0008 dB | +26% | as the reset peaking, at a negligible level |
 | request_logic_level | 2.0% | 2.9% | +0.9 point | not isolated: the receivers are the same schematics in both runs, so the change comes with the request line's edge from the drawn handshake |
 

@@ -99,12 +99,12 @@ the drawn leaves themselves.
 | Gain from vph to vdiff at 2 nA | 60.9 | 62.7 | 64 | V/V | extracted core, the fresh-clone sign-off run of 2026-12-21 |
 | Preamplifier gain at the mean photocurrent | 7.66 | 7.88 | 8.05 | V/V | extracted core, the fresh-clone sign-off run of 2026-12-21 |
 | Gain of a pixel at 1/3 and 3 times the mean (tt) | 56 | 56 to 68.6 | 68.6 | V/V | extracted core, the fresh-clone sign-off run of 2026-12-21 |
-| ON threshold, VthetaR set for 0.20 at tt | 0.184 | 0.214 | 0.241 |  | extracted core, the fresh-clone sign-off run of 2026-12-21 |
-| OFF threshold, VthetaR set for 0.20 at tt | 0.182 | 0.21 | 0.236 |  | extracted core, the fresh-clone sign-off run of 2026-12-21 |
-| ON threshold sigma, 30 seeds (tt) | 0.0053 | 0.0053 | 0.0053 |  | extracted core, the fresh-clone sign-off run of 2026-12-21 |
-| OFF threshold sigma, 30 seeds (tt) | 0.00588 | 0.00588 | 0.00588 |  | extracted core, the fresh-clone sign-off run of 2026-12-21 |
+| ON threshold, VthetaR set for 0.20 at tt | 0.185 | 0.214 | 0.241 |  | extracted core, the fresh-clone sign-off run of 2026-12-21 |
+| OFF threshold, VthetaR set for 0.20 at tt | 0.181 | 0.211 | 0.235 |  | extracted core, the fresh-clone sign-off run of 2026-12-21 |
+| ON threshold sigma, 30 seeds (tt) | 0.00528 | 0.00528 | 0.00528 |  | extracted core, the fresh-clone sign-off run of 2026-12-21 |
+| OFF threshold sigma, 30 seeds (tt) | 0.00589 | 0.00589 | 0.00589 |  | extracted core, the fresh-clone sign-off run of 2026-12-21 |
 | Threshold slope against VthetaR, ON (tt) | 1.01 | 1.01 | 1.01 |  | extracted core, the fresh-clone sign-off run of 2026-12-21 |
-| Threshold slope against VthetaR, OFF (tt) | 1.02 | 1.02 | 1.02 |  | extracted core, the fresh-clone sign-off run of 2026-12-21 |
+| Threshold slope against VthetaR, OFF (tt) | 1.03 | 1.03 | 1.03 |  | extracted core, the fresh-clone sign-off run of 2026-12-21 |
 | Latency, +0.5 step at 1 nA | 2.72 | 2.84 | 3.11 | us | extracted core, the fresh-clone sign-off run of 2026-12-21 |
 | Latency, +0.5 step at 10 nA | 2.2 | 2.39 | 2.64 | us | extracted core, the fresh-clone sign-off run of 2026-12-21 |
 | Input-referred noise, 200 pA, 70 C, 1 Hz to 1 MHz (.noise estimate) | 0.0126 | 0.0127 | 0.0128 | rms | extracted leaves chained with estimated wires, the fresh-clone sign-off run of 2026-12-21 |
@@ -120,18 +120,20 @@ the drawn leaves themselves.
 | Differencing phase margin in reset | 55 | 56 | 56.8 | deg | extracted leaves, the fresh-clone sign-off run of 2026-12-21 |
 | Differencing peaking in hold | 0.000493 | 0.000493 | 0.00076 | dB | extracted leaves, the fresh-clone sign-off run of 2026-12-21 |
 | Adaptation corner | 0.0351 | 0.0424 | 0.0561 | Hz | schematic, the fresh-clone sign-off run of 2026-12-21 |
-| Adaptation peaking | 3.41e-10 | 4.54e-10 | 4.95e-09 | dB | schematic, the fresh-clone sign-off run of 2026-12-21 |
+| Adaptation peaking | 2.91e-10 | 2.91e-10 | 4.72e-09 | dB | schematic, the fresh-clone sign-off run of 2026-12-21 |
 | Adaptation loop 1 phase margin | 90 | 90 | 90 | deg | schematic, the fresh-clone sign-off run of 2026-12-21 |
 | Adaptation loop 2 phase margin | 90 | 90 | 90.1 | deg | schematic, the fresh-clone sign-off run of 2026-12-21 |
 | vadc buffer 1 phase margin | 83.7 | 83.8 | 83.9 | deg | schematic, the fresh-clone sign-off run of 2026-12-21 |
 | vadc buffer 2 phase margin | 83.1 | 83.1 | 83.4 | deg | schematic, the fresh-clone sign-off run of 2026-12-21 |
-| Pixels at the mean on one adaptation cell sized for 4096 | 131072 | 131072 | 262144 |  | schematic and extracted leaves, the fresh-clone sign-off run of 2026-12-21 |
+| Pixels at the mean on one adaptation cell sized for 4096 | 16384 | 16384 | 16384 |  | schematic and extracted leaves, the fresh-clone sign-off run of 2026-12-21 |
 | Replica move, 4096 pixels at a tenth of the mean | 0.00367 | 0.00743 | 0.0245 | mV | schematic and extracted leaves, the fresh-clone sign-off run of 2026-12-21 |
 | vadc1 current of one pixel | 0.28 | 0.28 | 0.282 | uA | extracted leaves, the fresh-clone sign-off run of 2026-12-21 |
 | vadc2 current of one pixel | 0.276 | 0.279 | 0.28 | uA | extracted leaves, the fresh-clone sign-off run of 2026-12-21 |
 | Adaptation cell's own supply current | 2.15 | 2.15 | 2.15 | uA | schematic, the fresh-clone sign-off run of 2026-12-21 |
 | Extra supply charge of one event at 2 nA | 0.258 | 0.323 | 0.406 | pC | extracted core, the fresh-clone sign-off run of 2026-12-21 |
 | Refractory time in the pixel at 2 nA | 5.48 | 5.74 | 5.85 | us | extracted core, the fresh-clone sign-off run of 2026-12-21 |
+| Quiet pixel's vdiff, 63 neighbours stepping by -1.0 on the shared lines | 22.3 | 26.1 | 31.6 | mV | extracted core, the fresh-clone sign-off run of 2026-12-21 |
+| Quiet pixel's vdiff, 64 pending requests served in turn on the rails | 40.1 | 45.8 | 54.6 | mV | extracted core, the fresh-clone sign-off run of 2026-12-21 |
 | Start-up settling of vadc1 and vadc2 | 3.85 | 4.76 | 5.18 | ms | extracted core, the fresh-clone sign-off run of 2026-12-21 |
 | Model ON threshold against the transistors (tt) | 4.89 | 4.89 | 4.89 | % | model against the extracted core, the fresh-clone sign-off run of 2026-12-21 |
 <!-- end of electrical table -->
