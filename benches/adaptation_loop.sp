@@ -162,6 +162,15 @@ repeat 4
   let error2_mv = (v(xadaptation.vo) - v(vref2)) * 1000
   echo "load $&count pixels at $&ratio_now of the mean: vadc1_v $&vadc1_v vadc2_v $&vadc2_v error1_mv $&error1_mv error2_mv $&error2_mv"
   echo "load $&count pixels at $&ratio_now of the mean: hold shift from boost on $&shift1_mv and $&shift2_mv mV, left from balance $&balance1_mv and $&balance2_mv mV"
+  * The twin must hold the bias lines without current, or it would hide a load on them from .op.
+  let twin_na = 1e9 * abs(i(ltwin_vg_pr))
+  if 1e9 * abs(i(ltwin_vb_pr)) gt twin_na
+    let twin_na = 1e9 * abs(i(ltwin_vb_pr))
+  end
+  if 1e9 * abs(i(ltwin_vb_sf)) gt twin_na
+    let twin_na = 1e9 * abs(i(ltwin_vb_sf))
+  end
+  echo "load $&count pixels at $&ratio_now of the mean: the twin holds the bias lines with $&twin_na nA"
   if index eq 0
     echo "vadc1_v = $&vadc1_v"
     echo "vadc2_v = $&vadc2_v"
@@ -176,6 +185,7 @@ repeat 4
   * fail and the .ac is skipped.
   let settled = (abs(error1_mv) lt 50) * (abs(error2_mv) lt 50) * $steady
   let settled = settled * (abs(balance1_mv) lt 1) * (abs(balance2_mv) lt 1)
+  let settled = settled * (twin_na lt 1)
   if settled eq 0
     echo "a loop did not settle at .op with this load, so its corner, peaking and phase margins are void"
     set void = 1

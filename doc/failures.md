@@ -81,7 +81,7 @@ Each entry gives what failed, its cause and its fix. Attempts at a limit that is
 - A phase margin of 447 degrees came from cph slipping a whole turn where the bias lines, loaded by the array's gates, resonate near 0.3 to 3 kHz. The margin is now taken from ph() with the wrap handled in the deck.
 - The start-up transient with uic took the adaptation cell's .nodeset as its first state, so the hold nodes and the vadc lines started at 0.9 to 2.8 V with vdd at 0. The old start-up runs therefore never started from 0 V, although the bench said so. With the array-sized pass device the run stopped on timestep too small at its first point. .ic on the four nodes, itl4, trap, maxord, rshunt and a transient op at vdd = 0 did not help. A cell parameter hint now scales the nodeset, and the start-up bench sets it to 0.
 - One pixel on a full 35 to 70 pF vadc line leaves the buffers only 36 to 57 degrees, because they rely on the array's conductance once the line capacitance is there. The array never runs that way. One pixel without the line gives 83.5 to 85 degrees, and the array on the line 87.4 to 91.6 degrees.
-- On the schematics (`make schematic`), the .op of the adaptation_loop bench with the lumped 4096-pixel load fell back to a transient op at every corner and left the replica outputs about 1 V from their references, so its corner, peaking and phase margins are void there. The extracted leaves converge at all four corners. None of these mended the schematic case (tt, one run each): gminsteps = 100, srcsteps = 100 with itl1 = 1000, gmin = 1e-18, pivtol = 1e-20 with vntol = 1e-7, a .nodeset on the new OTA output of buffer 2, and a dc sweep of the boost line from 1.2 V to 0 before .op (ngspice starts each .op afresh). Boost during .op, which mends the channel's transients, does not serve an .ac of the unboosted loops. Two further attempts followed. Boost on through a first .op, then boost off with each hold node pinned at DC through an inductor, converged on the extracted leaves but not on the schematics, because gmin stepping multiplied its shunt on the lumped array's gate pins by 4095 and dragged vb_sf and vg_pr far from their masters. The extracted runs had converged only through the matrix order that their wiring capacitors give (the same netlist without them fell back too). The bench now holds the bias lines at DC from an unloaded twin of their masters through an inductor, and moves each pinned hold node by one Newton step, from the pins' residual currents and their slopes, to where its own boost-off amplifier balances it. It voids its figures if a slope has the wrong sign, a step exceeds 20 mV, or a hold node stays more than 1 mV from balance. Every .op converges at the four corners on both netlists, with the same corners and phase margins on both (0.035 to 0.056 Hz, 83.1 to 90.1 degrees). A run takes about 3 minutes a corner instead of 47 s. The first sign-off run with it failed the planted fault amp1_inputs_swapped: the reversed loop voided the figures with the first three loads as it should, but at ff_hot the boosted .op of the fourth load (one pixel without lines) failed outright, and that ngspice error voided the run, so the corner row had no failing value. The bench now runs no further load once one has voided the figures.
+- On the schematics (`make schematic`), the .op of the adaptation_loop bench with the lumped 4096-pixel load fell back to a transient op at every corner and left the replica outputs about 1 V from their references, so its corner, peaking and phase margins are void there. The extracted leaves converge at all four corners. None of these mended the schematic case (tt, one run each): gminsteps = 100, srcsteps = 100 with itl1 = 1000, gmin = 1e-18, pivtol = 1e-20 with vntol = 1e-7, a .nodeset on the new OTA output of buffer 2, and a dc sweep of the boost line from 1.2 V to 0 before .op (ngspice starts each .op afresh). Boost during .op, which mends the channel's transients, does not serve an .ac of the unboosted loops. Two further attempts followed. Boost on through a first .op, then boost off with each hold node pinned at DC through an inductor, converged on the extracted leaves but not on the schematics, because gmin stepping multiplied its shunt on the lumped array's gate pins by 4095 and dragged vb_sf and vg_pr far from their masters. The extracted runs had converged only through the matrix order that their wiring capacitors give (the same netlist without them fell back too). The bench now holds the bias lines at DC from an unloaded twin of their masters through an inductor, and moves each pinned hold node by one Newton step, from the pins' residual currents and their slopes, to where its own boost-off amplifier balances it. It voids its figures if a slope has the wrong sign, a step exceeds 20 mV, or a hold node stays more than 1 mV from balance. Every .op converges at the four corners on both netlists, with the same corners and phase margins on both (0.035 to 0.056 Hz, 83.1 to 90.1 degrees). A run takes about 3 minutes a corner instead of 47 s. The first sign-off run with it failed the planted fault amp1_inputs_swapped: the reversed loop voided the figures with the first three loads as it should, but at ff_hot the boosted .op of the fourth load (one pixel without lines) failed outright, and that ngspice error voided the run, so the corner row had no failing value. The bench now runs no further load once one has voided the figures. It also voids its figures if the twin carries more than 1 nA into any bias line, so a load on a line cannot hide behind the twin (it carries about 1e-17 A at tt and ff_hot).
 - The supply bench's second cell, which carries the lumped array, fell back to a transient op on the schematics and read 4.76 uA. It is now boosted through .op like the channel's own cell, and converges on both netlists (1.383 uA at tt).
 - The array straps and the redrawn handshake were drawn apart and each was DRC clean alone. Assembled, the vb_refr drop's Metal3 pad sat 0.15 um from rst's stack below the handshake's pins (M3.b). vb_refr now leaves the handshake on Metal2 to the left before it climbs to its strap, and the core and a 3 x 3 array of abutted cores are DRC clean.
 - The burst bench (64 pixels with pending requests served one at a time and a quiet pixel, all instances of the extracted core) takes over 20 minutes a corner, far over the sign-off run's budget, and its first runs at tt gave no figure: no burst pixel held a request when the sequencer started, so the bench voided its figure to 1000 mV. It was kept outside the sign-off run and stood in the open items with no figure. It is now built as the line-crosstalk bench is, and runs at the four corners in the sign-off run in about 3 minutes a corner. The failures met on the way:
