@@ -208,3 +208,8 @@ run and say whether they come from the schematic, the extracted layout or the mo
      - serious
      - vdd and vss are 3.0 um TopMetal2 straps, 0.17 ohm a pixel at the typical sheet resistance.
      - burst_crosstalk (own rows, every corner, in the sign-off run): 64 pending requests served one a 0.6 us receiver cycle through the drawn straps (0.12 to 0.22 ohm a pitch), simulated as a served pixel and a never-served twin for each polarity with their pin currents copied at the other 62 places, the served pixel's difference delayed by each place's turn. The quiet pixel's vdiff moves by 40.1 to 54.6 mV (ff_hot) against 82.5 mV, with no request (signoff sim at the four corners, extracted core). Each pending request draws 0.57 to 0.63 uA through its vss pin and moves vss at mid-span by 36 to 69 uV; the figure comes from the undecoupled bias lines (vg_pr moves by up to 4.1 mV under the light step and the acks). Serving each half of the row at once gave 147 mV at tt and is no bound. The 65-instance bench it replaces took over 20 minutes a corner and gave no figure.
+   * - A-6
+     - Boost released early leaves the pA loops unsettled far beyond startup_settle, and the pixel fires.
+     - major
+     - Boost is specified for 20 ms after vdd rises.
+     - startup bench, 20 ms of boost: settled within 5.2 ms. No bench releases it early.

@@ -38,8 +38,8 @@ channel's fresh-clone run, before the array work. `signoff/pending` lists what i
 | row | limit | tt, extracted | worst, extracted | worst, schematic | worst before |
 |---|---|---|---|---|---|
 | gain_2n, vph to vdiff at 2 nA | at least 50 V/V | 62.7 | 60.9 (ss_cold) | 61.2 (ss_cold) | 62.4 |
-| threshold_on | 0.12 to 0.32 | 0.214 | 0.185 (ff_hot), 0.241 (ss_cold) | 0.186 (ff_hot) | 0.180, 0.235 |
-| threshold_off | 0.12 to 0.32 | 0.211 | 0.181 (ff_hot), 0.235 (ss_cold) | 0.176 (ff_hot) | 0.176, 0.229 |
+| threshold_on at 2 nA | 0.12 to 0.32 | 0.214 | 0.185 (ff_hot), 0.241 (ss_cold) | 0.186 (ff_hot) | 0.180, 0.235 |
+| threshold_off at 2 nA | 0.12 to 0.32 | 0.211 | 0.181 (ff_hot), 0.235 (ss_cold) | 0.176 (ff_hot) | 0.176, 0.229 |
 | threshold_sigma_on, 30 seeds at tt | at most 0.03 | 0.0053 | | not measured (see below) | 0.0068 |
 | threshold_sigma_off, 30 seeds at tt | at most 0.03 | 0.0059 | | not measured (see below) | 0.0062 |
 | latency_1n, +0.5 step at 1 nA | at most 20 us | 2.84 us | 3.11 us (ss_hot) | 2.87 us (ss_hot) | 2.77 us |
@@ -53,8 +53,8 @@ channel's fresh-clone run, before the array work. `signoff/pending` lists what i
 | photoreceptor_peaking at 20 pA to 20 nA | at most 1 dB | 0 to 0.21 dB | 0.33 dB (ss_cold, 20 nA) | 0.25 dB (ss_cold, 20 nA) | 0.38 dB |
 | differencing_reset_peaking | at most 1 dB | 0.61 dB | 0.73 dB (ff_hot) | 0.26 dB (ff_hot) | 0.73 dB |
 | differencing_hold_peaking | at most 1 dB | 0.0005 dB | 0.0008 dB (ss_hot) | 0.0006 dB (ss_hot) | 0.0008 dB |
-| adaptation_corner, with the 4096-pixel load and 35 pF lines | at most 0.1 Hz | 0.042 Hz | 0.056 Hz (ff_hot) | 0.056 Hz (ff_hot) | 0.057 Hz |
-| adaptation_peaking | at most 1 dB | 0 dB | 0 dB | 0 dB | 0 dB |
+| adaptation_corner, each loop from its own reference with the other loop closed, 4096-pixel load and 35 pF lines | at most 0.1 Hz | 0.042 Hz | 0.056 Hz (ff_hot) | 0.056 Hz (ff_hot) | 0.057 Hz |
+| adaptation_peaking, each loop from its own reference with the other loop closed | at most 1 dB | 0 dB | 0 dB | 0 dB | 0 dB |
 | startup_settle, with the 4095 other pixels lumped on the lines | at most 100 ms | 4.8 ms | 5.2 ms (ff_hot) | 5.2 ms (ff_hot) | 6.4 ms |
 | startup_stuck | none | 0 | 0 | 0 | 0 |
 | model_threshold, model ON threshold against the transistors at tt | at most 10% | 4.9% | | | 2.4% |
@@ -69,7 +69,7 @@ Margins to the specification's limits at the worst corner, before and after the 
 | row | limit | margin before | margin after |
 |---|---|---|---|
 | gain_2n | at least 50 V/V | 12.4 V/V (ss_cold) | 10.9 V/V (ss_cold) |
-| threshold_on, threshold_off | 0.12 to 0.32 | 0.056 below (OFF, ff_hot), 0.085 above (ON, ss_cold) | 0.061 below (OFF, ff_hot), 0.079 above (ON, ss_cold) |
+| threshold_on, threshold_off at 2 nA | 0.12 to 0.32 | 0.056 below (OFF, ff_hot), 0.085 above (ON, ss_cold) | 0.061 below (OFF, ff_hot), 0.079 above (ON, ss_cold) |
 | latency_1n | at most 20 us | 17.2 us (ss_hot) | 16.9 us (ss_hot) |
 | noise_200p | at most 0.04 rms | 0.0265 (ff_hot) | 0.0272 (ff_hot) |
 | idle_current | at most 2.5 uA | 1.07 uA, without the adaptation cell's share | 1.12 uA, with the cell's 0.5 nA share |
@@ -93,7 +93,7 @@ Rows of the project's own, from the design review:
 | reset_kick, vdiff excursion after one reset at 20 pA | at most 0.05 | 0.0034 | 0.0044 (ff_hot) | 0.0046 (ff_hot) |
 | reset_kick_requests | none | 0 | 0 | 0 |
 | hold_anchor_offset_cold, hold_anchor_corner_cold, at ss and sf, 3.6 V, 0 C (signoff/crossed.toml) | within 50 mV, at most 0.3 Hz | | 38.1 mV, 0.012 Hz | |
-| photoreceptor_phase_margin at 20 pA to 20 nA | at least 45 deg | 72.7 deg (20 nA) | 59.2 deg (ss_cold, 20 nA) | 60.1 deg (ss_cold, 20 nA) |
+| photoreceptor_phase_margin at 20 pA to 20 nA | at least 45 deg | 61.0 deg (20 nA) | 59.2 deg (ss_cold, 20 nA) | 60.1 deg (ss_cold, 20 nA) |
 | differencing_reset_phase_margin | at least 45 deg | 56.0 deg | 55.0 deg (ff_hot) | 59.1 deg (ff_hot) |
 | adaptation_phase_margin_1, adaptation_phase_margin_2, 4096-pixel load and 35 pF lines (schematic cell) | at least 45 deg | 90.0, 90.0 deg | 90.0, 90.0 deg | 90.0, 90.0 deg |
 | adaptation_buffer_phase_margin_1, _2, each vadc buffer with the array at 0.1, 1 and 10 times the mean and with one pixel | at least 45 deg | 83.8, 83.1 deg | 83.7 (ss_cold), 83.1 deg (tt) | 83.7 (ss_cold), 83.1 deg (tt) |
@@ -187,7 +187,9 @@ event at a time, and pixels far from the mean. The repairs for that context are 
 - **Bias masters.** Each master is drawn as its slave's series segments, so stage 1 and stage 2
   carry 280.6 to 281.6 nA at every corner instead of up to 355 nA.
 - **Operating point.** The channel benches hold the adaptation cell's boost on through .op and the
-  first 20 us, so the pA loops' .op converges by construction. The adaptation loop bench, whose
+  first 20 us, so the pA loops' .op converges by construction. They start from the settled
+  operating point, so those 20 us say nothing of power-up, where boost must stay on for 20 ms after
+  vdd has risen (see the periphery duties in the datasheet). The adaptation loop bench, whose
   .ac needs the boost-off loops, reaches its .op from a boosted one: the hold nodes are pinned at
   DC through an inductor and moved by one Newton step to where their own amplifiers balance, and
   the bias lines are held at DC by an unloaded twin of their masters. `make threshold-sweep`

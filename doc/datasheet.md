@@ -63,6 +63,11 @@ periodic noise analysis and its devices are silent in transient.
 The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 70 C) and ff_hot (3.6 V,
 70 C), with the passives at typ, wcs, wcs and bcs.
 
+vdd must be a quiet analog supply. The pixel has no supply rejection in its band, because vo follows
+vdd through stage 2's diode-connected PMOS load, the differencing stage multiplies that by
+C1/C2 = 8, and the adaptation loops return vo only over seconds. A small fast step on vdd therefore
+fires events in every pixel of the array at once. The allowed ripple is not characterised.
+
 ## Bias settings
 
 Each bias line is the gate of a diode-connected master of the slave's own type, fed by the current
@@ -80,7 +85,7 @@ segments has a master of the same segments. The slave currents are those of the 
 | vb_cmp | 0.5u/4u NMOS | 100 nA | each comparator |
 | vb_refr | 0.3u/4u PMOS | 0.6 nA | refractory recharge and the current limit of each handshake stage, about 5.5 us |
 | vb_fb | 0.5u/4u NMOS | 75 pA | adaptation feedback amplifiers |
-| boost | 1u/4u NMOS | 3 uA, during start-up only | adaptation feedback amplifiers |
+| boost | 1u/4u NMOS | 3 uA, for 20 ms after vdd has risen | adaptation feedback amplifiers |
 | request pull-up | 0.5u/4u PMOS | 0.5 uA | one pull-up a request line |
 
 The thresholds are set once from the typical gain: VthetaR = 0.20 · A_T · UT = 0.330 V with
@@ -99,8 +104,8 @@ the drawn leaves themselves.
 | Gain from vph to vdiff at 2 nA | 60.9 | 62.7 | 64 | V/V | extracted core, the fresh-clone sign-off run of 2026-12-21 |
 | Preamplifier gain at the mean photocurrent | 7.66 | 7.88 | 8.05 | V/V | extracted core, the fresh-clone sign-off run of 2026-12-21 |
 | Gain of a pixel at 1/3 and 3 times the mean (tt) | 56 | 56 to 68.6 | 68.6 | V/V | extracted core, the fresh-clone sign-off run of 2026-12-21 |
-| ON threshold, VthetaR set for 0.20 at tt | 0.185 | 0.214 | 0.241 |  | extracted core, the fresh-clone sign-off run of 2026-12-21 |
-| OFF threshold, VthetaR set for 0.20 at tt | 0.181 | 0.211 | 0.235 |  | extracted core, the fresh-clone sign-off run of 2026-12-21 |
+| ON threshold at 2 nA, VthetaR set for 0.20 at tt | 0.185 | 0.214 | 0.241 |  | extracted core, the fresh-clone sign-off run of 2026-12-21 |
+| OFF threshold at 2 nA, VthetaR set for 0.20 at tt | 0.181 | 0.211 | 0.235 |  | extracted core, the fresh-clone sign-off run of 2026-12-21 |
 | ON threshold sigma, 30 seeds (tt) | 0.00528 | 0.00528 | 0.00528 |  | extracted core, the fresh-clone sign-off run of 2026-12-21 |
 | OFF threshold sigma, 30 seeds (tt) | 0.00589 | 0.00589 | 0.00589 |  | extracted core, the fresh-clone sign-off run of 2026-12-21 |
 | Threshold slope against VthetaR, ON (tt) | 1.01 | 1.01 | 1.01 |  | extracted core, the fresh-clone sign-off run of 2026-12-21 |
@@ -119,8 +124,8 @@ the drawn leaves themselves.
 | Differencing peaking in reset | 0.515 | 0.61 | 0.726 | dB | extracted leaves, the fresh-clone sign-off run of 2026-12-21 |
 | Differencing phase margin in reset | 55 | 56 | 56.8 | deg | extracted leaves, the fresh-clone sign-off run of 2026-12-21 |
 | Differencing peaking in hold | 0.000493 | 0.000493 | 0.00076 | dB | extracted leaves, the fresh-clone sign-off run of 2026-12-21 |
-| Adaptation corner | 0.0351 | 0.0424 | 0.0561 | Hz | schematic, the fresh-clone sign-off run of 2026-12-21 |
-| Adaptation peaking | 2.91e-10 | 2.91e-10 | 4.72e-09 | dB | schematic, the fresh-clone sign-off run of 2026-12-21 |
+| Adaptation corner, each loop from its own reference with the other loop closed | 0.0351 | 0.0424 | 0.0561 | Hz | schematic, the fresh-clone sign-off run of 2026-12-21 |
+| Adaptation peaking, each loop from its own reference with the other loop closed | 2.91e-10 | 2.91e-10 | 4.72e-09 | dB | schematic, the fresh-clone sign-off run of 2026-12-21 |
 | Adaptation loop 1 phase margin | 90 | 90 | 90 | deg | schematic, the fresh-clone sign-off run of 2026-12-21 |
 | Adaptation loop 2 phase margin | 90 | 90 | 90.1 | deg | schematic, the fresh-clone sign-off run of 2026-12-21 |
 | vadc buffer 1 phase margin | 83.7 | 83.8 | 83.9 | deg | schematic, the fresh-clone sign-off run of 2026-12-21 |
@@ -298,6 +303,12 @@ the fanout, adaptation_loop and supply benches of the fresh-clone sign-off run, 
 schematic with the extracted photoreceptor and preamplifier leaves, the array lumped by
 current-controlled copies of one front end's pin currents.
 
+After a step of the mean light both loops act on vo together, because vo depends on vadc1 through
+stage 1 as well as on vadc2. vo then returns faster than either loop's corner and overshoots a
+little. Every pixel reports the step and then, as the loops return vo, gives about as many events
+of the opposite sign over the following seconds. No bench of the project measures this step
+response.
+
 ## Extraction losses
 
 Schematic (`make schematic`, runs/schematic.md) against the extracted core, each at its worst
@@ -309,16 +320,21 @@ corner. Losses over 2%:
 | photoreceptor peaking | 0.25 dB | 0.33 dB | wiring on vph adds to C_o |
 | latency at 1 nA | 2.87 us | 3.11 us | wiring in the comparators and the handshake |
 | threshold sigma, OFF | 0.0054 | 0.0059 | the extracted netlist numbers its devices afresh, so the same seeds give other draws |
-| threshold_off at ff_hot | 0.177 | 0.182 | coupling onto the floating node |
+| threshold_off at 2 nA, ff_hot | 0.176 | 0.181 | coupling onto the floating node |
 
 The gain loses 0.5% (61.2 against 60.9 V/V at ss_cold). Schematic figures from `make schematic`
 and extracted ones from the fresh-clone sign-off run, both on the circuits of the array work.
 
 ## Periphery duties
 
-- ack must be held high while the adaptation cell's boost is on, because the adaptation loops move
-  vo by many thresholds during start-up. The pixel leaves power-up in reset when ack is high for the
-  first 50 us.
+- Boost stays on for 20 ms after vdd has risen, as in the start-up bench, where vadc1 and vadc2
+  settle within 5.2 ms (the start-up row of the electrical table). Unboosted, each feedback
+  amplifier's tail carries 0.37 pA at tt (the schematic's sizing), which slews its 60 pF hold node
+  at about 6 mV/s. Boost released before the loops have settled leaves them to recover at that rate,
+  far beyond the start-up time, and the pixel fires continuously meanwhile. No bench of the project
+  releases boost early.
+- ack must be held high while boost is on, because the boosted loops move vo by many thresholds.
+  The start-up bench releases ack and boost together, over 10 us.
 - ack swings 0 to vdd, active high. aer_rx drives it from vddd through an hv level shifter.
 - Each request line needs a PMOS pull-up to vdd (0.5 uA, 0.5u/4u) and about 100 fF of line. The
   lines idle at vdd, so aer_rx sees them only through hv receivers on vddd.
