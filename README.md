@@ -187,14 +187,14 @@ event at a time, and pixels far from the mean. The repairs for that context are 
 - **Bias masters.** Each master is drawn as its slave's series segments, so stage 1 and stage 2
   carry 280.6 to 281.6 nA at every corner instead of up to 355 nA.
 - **Operating point.** The channel benches hold the adaptation cell's boost on through .op and the
-  first 20 us, so the pA loops' .op converges by construction. They start from the settled
-  operating point, so those 20 us say nothing of power-up, where boost must stay on for 20 ms after
-  vdd has risen (see the periphery duties in the datasheet). The adaptation loop bench, whose
-  .ac needs the boost-off loops, reaches its .op from a boosted one: the hold nodes are pinned at
-  DC through an inductor and moved by one Newton step to where their own amplifiers balance, and
-  the bias lines are held at DC by an unloaded twin of their masters. `make threshold-sweep`
-  (runs/threshold_sweep.md) runs the threshold bench at VthetaR from 0.10 to 0.50 V with 30 seeds
-  at tt and ss_hot on this channel, and counts every fallback.
+  first 20 us, so the pA loops' .op converges by construction. They start from the settled operating
+  point, so those 20 us say nothing of the boost hold that power-up needs, which the datasheet's
+  periphery duties give. The adaptation loop bench, whose .ac needs the boost-off loops, reaches its
+  .op from a boosted one: the hold nodes are pinned at DC through an inductor and moved by one
+  Newton step to where their own amplifiers balance, and the bias lines are held at DC by an
+  unloaded twin of their masters. `make threshold-sweep` (runs/threshold_sweep.md) runs the
+  threshold bench at VthetaR from 0.10 to 0.50 V with 30 seeds at tt and ss_hot on this channel, and
+  counts every fallback.
 
 Still open (signoff/pending): the intra-scene rows and the tile.
 

@@ -304,10 +304,11 @@ schematic with the extracted photoreceptor and preamplifier leaves, the array lu
 current-controlled copies of one front end's pin currents.
 
 After a step of the mean light both loops act on vo together, because vo depends on vadc1 through
-stage 1 as well as on vadc2. vo then returns faster than either loop's corner and overshoots a
-little. Every pixel reports the step and then, as the loops return vo, gives about as many events
-of the opposite sign over the following seconds. No bench of the project measures this step
-response.
+stage 1 as well as on vadc2. Loop 2 then removes part of the kick that loop 1 also returns, so vo
+returns faster than either loop's corner and overshoots a little before loop 2 takes the excess
+back. Every pixel reports the step and then, as the loops return vo, gives about as many events of
+the opposite sign over the following seconds. This follows from the two loops' structure. No bench
+of the project measures the step response, so its size is not given here.
 
 ## Extraction losses
 
@@ -329,10 +330,10 @@ and extracted ones from the fresh-clone sign-off run, both on the circuits of th
 
 - Boost stays on for 20 ms after vdd has risen, as in the start-up bench, where vadc1 and vadc2
   settle within 5.2 ms (the start-up row of the electrical table). Unboosted, each feedback
-  amplifier's tail carries 0.37 pA at tt (the schematic's sizing), which slews its 60 pF hold node
-  at about 6 mV/s. Boost released before the loops have settled leaves them to recover at that rate,
-  far beyond the start-up time, and the pixel fires continuously meanwhile. No bench of the project
-  releases boost early.
+  amplifier's tail carries a fraction of a picoampere, so it slews its 60 pF hold node at only
+  millivolts a second. Boost released before the loops have settled leaves them to recover at that
+  rate, far beyond the start-up time, and the pixel fires continuously meanwhile. No bench of the
+  project releases boost early.
 - ack must be held high while boost is on, because the boosted loops move vo by many thresholds.
   The start-up bench releases ack and boost together, over 10 us.
 - ack swings 0 to vdd, active high. aer_rx drives it from vddd through an hv level shifter.
