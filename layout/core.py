@@ -454,6 +454,7 @@ def differencing(devices):
     unit = devices.want("cmim", w="3.6u", l="3.6u")
     miller = devices.want("cmim", w="9.6u", l="9.6u")
     ptap = devices.want("ptap1", w="1u", l="1u")
+    ptap_low = devices.want("ptap1", w="1u", l="0.5u")  # under the tail: pSD 0.47 um from its gate (pSD.j1 0.40)
     ntap = devices.want("ntap1", w="1u", l="1u")
     stack_m1_m4 = devices.want("via_stack", b_layer="Metal1", t_layer="Metal4", vn_columns="2", vn_rows="2")
     stack_m1_m5 = devices.want("via_stack", b_layer="Metal1", t_layer="Metal5", vn_columns="2", vn_rows="2")
@@ -485,6 +486,9 @@ def differencing(devices):
     place(cell, devices[nmos_tail], x5, y7)
     rect(cell, METAL[1], x5 + 0.07, 0.5, x5 + 0.23, y7 + 0.1)
     gate_contact(cell, x5 + 2.34, y7 + 0.84, x5 + 0.34, x5 + 4.34, y7 + 0.5)
+    # The tie at the left edge is over 20 um from the tail's far end, so the tail has its own.
+    place(cell, devices[ptap_low], 23.0, 1.0)
+    rect(cell, METAL[1], 23.08, 0.5, 23.92, 1.25)
     wire(cell, 1, [(0.3, y7 + 0.84), (x5 + 2.34, y7 + 0.84)])        # vb_diff
     via1(cell, 0.3, y7 + 0.84)
     wire(cell, 2, [(strips[1], y7 + 0.25), (24.5, y7 + 0.25)])        # vdiff

@@ -31,6 +31,7 @@ Each entry gives what failed, its cause and its fix. Attempts at a limit that is
 - The toolkit's wire() shrank a segment drawn right to left or top to bottom by half a width at each end instead of extending it, which opened the comparator's output as soon as a via pad stopped covering the gap. Each segment's ends are now sorted first. The five leaves were signed off again after the fix.
 - DRC faults met while drawing the leaves: an ntap1 too close to its NWell edge inside thick oxide (NW.e1, fixed by 0.62 um of NWell around it), nBuLay slivers under 1 um where the deck's generated buried layer half overlapped the ntap1's own (NBL.a, fixed by one nBuLay box), thick oxide short of the taps (TGO.a), a pSD gap between neighbours (pSD.b), via-stack pads under the minimum area (M2.d to M4.d), and notches between pads and rails (M1.b).
 - LVS faults met: tail shorted to vss through a second ptap's Metal1 under the tail wire in the differencing leaf, and the photoreceptor load's gate split from vph by a contact placed beyond the end of the turned device's poly.
+- The differencing leaf's only substrate tie, at its left edge, was 24 um from the far end of the tail device's active, against the 20 um of the latch-up rule LU.b. The kit's KLayout deck passed it, because it flags an active only when no part of it is within reach. A second tie now sits under the tail, its pSD 0.47 um from the thick-oxide gate (pSD.j1 asks 0.40; a first try at 0.37 um broke it).
 - The assembled core first failed DRC on 5 nm off-grid vias, because pin centres read from the leaves are not on the grid, and on isolated Metal3 pads in Metal2-to-Metal4 stacks (M3.d). The core's own vias are now snapped to the grid, and the inner pads of a stack are 0.4 um square.
 - Series segments for the long devices (the photoreceptor load, the preamplifier's sink, load 1, driver 2 and load 2) renamed those devices, so benches that probed them by name stopped with an ngspice error. Device names also do not survive extraction. The clamp gain is now measured from pd to vph with pd driven, the preamplifier operating point reads the drain-side segment, and the noise of each device comes from a deck of its own on the schematic.
 
