@@ -487,8 +487,8 @@ def differencing(devices):
     rect(cell, METAL[1], x5 + 0.07, 0.5, x5 + 0.23, y7 + 0.1)
     gate_contact(cell, x5 + 2.34, y7 + 0.84, x5 + 0.34, x5 + 4.34, y7 + 0.5)
     # The tie at the left edge is over 20 um from the tail's far end, so the tail has its own.
-    place(cell, devices[ptap_low], 23.0, 1.0)
-    rect(cell, METAL[1], 23.08, 0.5, 23.92, 1.25)
+    place(cell, devices[ptap_low], x5 + 2.4, y7 - 1.0)
+    rect(cell, METAL[1], x5 + 2.48, 0.5, x5 + 3.32, y7 - 0.75)
     wire(cell, 1, [(0.3, y7 + 0.84), (x5 + 2.34, y7 + 0.84)])        # vb_diff
     via1(cell, 0.3, y7 + 0.84)
     wire(cell, 2, [(strips[1], y7 + 0.25), (24.5, y7 + 0.25)])        # vdiff

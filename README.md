@@ -268,7 +268,7 @@ column of its own.
 - The long devices are drawn as series segments, and the schematics show the same segments: the
   photoreceptor load (two of 5 um), the preamplifier's sink 1 (two of 4 um), load 1 (four of
   5 um), driver 2 (two of 4 um) and load 2 (two of 5 um).
-- Each leaf has its own substrate ties, and the differencing leaf has a second one under its tail
+- Each leaf has its own substrate tie, and the differencing leaf has a second one under its tail
   device, so that every part of an NMOS active lies within 20 um of a tie (latch-up rule LU.b).
   The kit's KLayout deck flags an active only when no part of it is within that reach. The distance
   from each part was measured once on this drawing (each leaf, the core and the 3 x 3 array) by a
